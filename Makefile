@@ -3,6 +3,7 @@
 ROOT := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 
 IVERILOG    ?= iverilog
+PYTHON      ?= python3
 LOGIC_BUILD ?= $(ROOT)/build/logic
 
 LOGIC_RTL := $(addprefix $(ROOT)/rtl/, \
@@ -14,7 +15,7 @@ LOGIC_RTL := $(addprefix $(ROOT)/rtl/, \
 	ikaringmod_logic.sv \
 	ikaringmod_logic_cosim.sv)
 
-.PHONY: all logic clean-logic
+.PHONY: all logic clean-logic test convert stage-sweep
 
 all: logic
 
@@ -27,3 +28,18 @@ $(LOGIC_BUILD)/ikaringmod_logic.vvp: $(LOGIC_RTL) $(ROOT)/Makefile
 
 clean-logic:
 	rm -rf $(LOGIC_BUILD)
+
+# unit tests, the whole sign-off, then what stays open
+test: logic
+	cd $(ROOT) && $(PYTHON) -m pytest -q
+	cd $(ROOT) && signoff run signoff/ikaringmod.toml
+	@echo "--- signoff/pending"
+	@cat $(ROOT)/signoff/pending
+
+# a -3 dBFS sine converted by the whole circuit at tt, printing its words and SNDR
+convert: logic
+	cd $(ROOT) && signoff sim signoff/ikaringmod.toml sine_tt --corner tt --out build/convert
+
+# one ring half stage's charging current at the corner crossings
+stage-sweep:
+	cd $(ROOT) && $(PYTHON) bench/stage_sweep.py

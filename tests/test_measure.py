@@ -356,8 +356,12 @@ def tone_words(frequency, sndr_db, count=32, seed=5, fourth_column=False):
     columns = [np.cos(omega * n), np.sin(omega * n), np.ones(count)]
     if fourth_column:
         columns.append(n * np.sin(omega * n + phase))
+
+    # Noise of variance sigma2 leaves (count - parameters) sigma2 in the
+    # residual, so the orthogonal part is scaled to that.
+    sigma2 = 0.5 * amplitude ** 2 / 10 ** (sndr_db / 10)
     noise = orthogonal_noise(count, np.column_stack(columns),
-                             0.5 * amplitude ** 2 / 10 ** (sndr_db / 10), seed)
+                             sigma2 * (count - len(columns)) / count, seed)
     return offset + amplitude * np.cos(omega * n + phase) + noise
 
 
@@ -378,6 +382,21 @@ def test_sine_fit_seeded_noise():
     words = 0.3 + 0.5 * math.sqrt(2) * np.sin(2 * math.pi * TONE / WORD_RATE * n + 1.1)
     words = words + sigma * rng.standard_normal(n.size)
     assert sine_fit(words, TONE, WORD_RATE).sndr_db == pytest.approx(50.0, abs=0.3)
+
+
+@pytest.mark.parametrize("count", [32, 128])
+def test_sine_fit_unbiased_over_trials(count):
+    # white noise of known variance: the mean noise estimate must match it,
+    # which a division by count instead of count - 3 misses by 10% at 32 words
+    n = np.arange(count)
+    rng = np.random.default_rng(11)
+    sigma = 0.5 * 10 ** (-60 / 20)
+    ratios = []
+    for _ in range(400):
+        words = 0.5 * math.sqrt(2) * np.sin(2 * math.pi * TONE / WORD_RATE * n + rng.uniform(0, 6))
+        fit = sine_fit(words + sigma * rng.standard_normal(count), TONE, WORD_RATE)
+        ratios.append(10 ** (-fit.sndr_db / 10) / 10 ** (-60 / 10))
+    assert np.mean(ratios) == pytest.approx(1.0, abs=0.04)
 
 
 def test_sine_fit_4_refines_frequency():
@@ -425,9 +444,23 @@ def test_sndr_fft_white_noise():
     half = sndr_fft(words, WORD_RATE, TONE, band=WORD_RATE / 4)
     expected = 10 * math.log10(0.5 / sigma ** 2)
     assert full.signal_bin == round(TONE / WORD_RATE * 8192)
-    assert full.sndr_db == pytest.approx(expected - 10 * math.log10(full.noise_bins / 4096), abs=0.3)
-    assert half.sndr_db == pytest.approx(expected - 10 * math.log10(half.noise_bins / 4096), abs=0.3)
-    assert half.sndr_db - full.sndr_db == pytest.approx(3.0, abs=0.3)
+    assert full.sndr_db == pytest.approx(expected, abs=0.3)
+    assert half.sndr_db == pytest.approx(expected + 3.01, abs=0.3)
+
+
+@pytest.mark.parametrize("count", [128, 256])
+def test_sndr_fft_counts_excluded_bins(count):
+    # Short records leave out a large share of the band around DC and the
+    # tone. A true 60 dB must still read 60 dB on average, not 61 to 62 dB.
+    n = np.arange(count)
+    rng = np.random.default_rng(12)
+    sigma = 10 ** (-60 / 20)
+    ratios = []
+    for _ in range(400):
+        words = math.sqrt(2) * np.sin(2 * math.pi * TONE / WORD_RATE * n + rng.uniform(0, 6))
+        spectrum = sndr_fft(words + sigma * rng.standard_normal(count), WORD_RATE, TONE, WORD_RATE / 2)
+        ratios.append(10 ** (-spectrum.sndr_db / 10) / 10 ** (-60 / 10))
+    assert np.mean(ratios) == pytest.approx(1.0, abs=0.05)
 
 
 def test_sndr_fft_harmonic_in_and_out_of_band():
@@ -638,3 +671,22 @@ def test_sample_bus_outside_record_fails():
 def test_sample_bus_no_bits_fails():
     with pytest.raises(measure.MeasureError):
         measure.sample_bus([0, 1], [], [0.5], 1.2)
+
+
+# scalar arguments that are not numbers
+
+@pytest.mark.parametrize("call, message", [
+    (lambda: measure.sample_bus([0, 1], [[0, 1.2]], [0.5], math.nan), "high level is not finite"),
+    (lambda: wake_up([5] * 256, np.arange(256) * 4e-9, math.nan, settled_windows=4), "enable time"),
+    (lambda: window_sums([5] * 80, length=-1), "at least 1"),
+    (lambda: window_sums([5] * 80, length=2.5), "whole number"),
+    (lambda: sndr_fft(np.ones(256), WORD_RATE, math.nan, 1.95e6), "signal frequency"),
+    (lambda: sndr_fft(np.ones(256), WORD_RATE, TONE, "wide"), "band is not a number"),
+    (lambda: sine_fit(np.ones(32), TONE, math.inf), "sample rate"),
+    (lambda: ring_frequency([0, 1, 2], [0, 1, 0], math.nan), "threshold"),
+    (lambda: startup_error([0, 1], [1, 1], math.nan, 1.0), "read time"),
+    (lambda: mean_current([0, 1, 2], [1, 1, 1], 0.0, math.nan), "stop"),
+])
+def test_scalar_arguments_refused(call, message):
+    with pytest.raises(MeasureError, match=message):
+        call()

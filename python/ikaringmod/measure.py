@@ -32,6 +32,16 @@ def _series(name, values, complex_ok=False):
     return array
 
 
+def _number(name, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a number") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{name} is not finite")
+    return number
+
+
 def _time_series(time, *waves, names=None, minimum=2, scale="time"):
     time = _series(scale, time)
     if time.size < minimum:
@@ -74,7 +84,8 @@ def crossings(time, wave, level, rising=True):
 
 def ring_frequency(time, wave, threshold, start=0.0, min_periods=4):
     """Ring frequency (Hz) from the mean period between rising crossings of threshold (V) after start (s)."""
-    edges = crossings(time, wave, threshold, rising=True)
+    start = _number("start", start)
+    edges = crossings(time, wave, _number("threshold", threshold), rising=True)
     edges = edges[edges >= start]
     periods = edges.size - 1
     if periods < min_periods:
@@ -145,6 +156,7 @@ def decision_phases(time, phases, threshold, start, periods):
     if len(waves) != 8:
         raise MeasureError(f"need 8 phase waveforms, got {len(waves)}")
     time, waves = _time_series(time, *waves, names=[f"phi{k}" for k in range(8)])
+    threshold, start = _number("threshold", threshold), _number("start", start)
     if periods < 1 or int(periods) != periods:
         raise MeasureError("periods must be a whole number of at least 1")
     periods = int(periods)
@@ -205,6 +217,8 @@ def decision_phases(time, phases, threshold, start, periods):
 def window_sums(advance, length=WINDOW_LENGTH):
     """Every sliding sum (counts) of length consecutive per-clock advances (0..15)."""
     advance = _series("advance", advance)
+    if int(length) != length or length < 1:
+        raise MeasureError(f"window length must be a whole number of at least 1, got {length}")
     if np.any(advance != np.round(advance)) or np.any((advance < 0) | (advance > 15)):
         raise MeasureError("advance must hold integers 0..15")
     if advance.size < length:
@@ -232,6 +246,8 @@ def wake_up(advance, clock_time, enable_time, settled_windows,
     within tolerance, the first window's start is taken.
     """
     sums = window_sums(advance, length)
+    enable_time = _number("enable time", enable_time)
+    tolerance = _number("tolerance", tolerance)
     clock_time, _ = _time_series(clock_time)
     if clock_time.size != np.asarray(advance).size:
         raise MeasureError(f"{clock_time.size} clock times for {np.asarray(advance).size} samples")
@@ -275,11 +291,14 @@ class SineFit:
     residual: np.ndarray
 
 
-def _fit_result(samples, n, omega, cosine, sine, offset):
+def _fit_result(samples, n, omega, cosine, sine, offset, parameters):
     fitted = cosine * np.cos(omega * n) + sine * np.sin(omega * n) + offset
     residual = samples - fitted
     amplitude = math.hypot(cosine, sine)
-    noise = float(np.mean(residual ** 2))
+
+    # The fit absorbs as many noise dimensions as it has parameters, so the
+    # residual is divided by the degrees of freedom left, not by the count.
+    noise = float(np.sum(residual ** 2)) / (samples.size - parameters)
     if noise == 0.0:
         raise MeasureError("residual is exactly zero, SNDR is unbounded")
     sndr = 10.0 * math.log10(0.5 * amplitude ** 2 / noise)
@@ -288,27 +307,29 @@ def _fit_result(samples, n, omega, cosine, sine, offset):
 
 def _check_sine_args(samples, signal_frequency, sample_rate, minimum):
     samples = _series("samples", samples)
+    signal_frequency = _number("signal frequency", signal_frequency)
+    sample_rate = _number("sample rate", sample_rate)
     if samples.size < minimum:
         raise MeasureError(f"sine fit needs at least {minimum} samples, got {samples.size}")
     if not 0.0 < signal_frequency < 0.5 * sample_rate:
         raise MeasureError(f"signal at {signal_frequency:g} Hz is not between 0 and fs/2")
-    return samples
+    return samples, signal_frequency, sample_rate
 
 
 def sine_fit(samples, signal_frequency, sample_rate):
     """Three-parameter sine fit (IEEE 1241) at a known frequency (Hz) and sample rate (Hz), with SNDR (dB)."""
-    samples = _check_sine_args(samples, signal_frequency, sample_rate, 4)
+    samples, signal_frequency, sample_rate = _check_sine_args(samples, signal_frequency, sample_rate, 4)
     n = np.arange(samples.size)
     omega = 2.0 * math.pi * signal_frequency / sample_rate
     basis = np.column_stack((np.cos(omega * n), np.sin(omega * n), np.ones(samples.size)))
     (cosine, sine, offset), *_ = np.linalg.lstsq(basis, samples, rcond=None)
-    amplitude, phase, offset, sndr, residual = _fit_result(samples, n, omega, cosine, sine, offset)
-    return SineFit(amplitude, phase, offset, float(signal_frequency), sndr, residual)
+    amplitude, phase, offset, sndr, residual = _fit_result(samples, n, omega, cosine, sine, offset, 3)
+    return SineFit(amplitude, phase, offset, signal_frequency, sndr, residual)
 
 
 def sine_fit_4(samples, signal_frequency, sample_rate, iterations=50):
     """Four-parameter sine fit (IEEE 1241) from a frequency guess (Hz), refining the frequency, with SNDR (dB)."""
-    samples = _check_sine_args(samples, signal_frequency, sample_rate, 5)
+    samples, signal_frequency, sample_rate = _check_sine_args(samples, signal_frequency, sample_rate, 5)
     n = np.arange(samples.size)
     omega = 2.0 * math.pi * signal_frequency / sample_rate
     start = sine_fit(samples, signal_frequency, sample_rate)
@@ -327,7 +348,7 @@ def sine_fit_4(samples, signal_frequency, sample_rate, iterations=50):
     else:
         raise MeasureError(f"four-parameter fit did not converge in {iterations} iterations")
 
-    amplitude, phase, offset, sndr, residual = _fit_result(samples, n, omega, cosine, sine, offset)
+    amplitude, phase, offset, sndr, residual = _fit_result(samples, n, omega, cosine, sine, offset, 4)
     return SineFit(amplitude, phase, offset, omega * sample_rate / (2.0 * math.pi), sndr, residual)
 
 
@@ -344,17 +365,24 @@ _LOBE_BINS = 4
 
 
 def sndr_fft(samples, sample_rate, signal_frequency, band):
-    """SNDR (dB) in 0..band (Hz) from a Blackman-Harris windowed FFT, DC excluded.
+    """SNDR (dB) in 0..band (Hz) from a Blackman-Harris windowed FFT.
 
     The signal takes the bin nearest signal_frequency (Hz) and four bins
     each side, the width of the window's main lobe. Noise and distortion
-    are every other bin up to band, except DC and its four neighbours.
+    are read from every other bin up to band, except DC and its four
+    neighbours. The bins left out still hold noise, so the mean noise of
+    the bins read stands in for them, and is taken off the signal lobe.
     A tone between bins leaves a leakage floor near -87 dBc.
     """
     samples = _series("samples", samples)
+    sample_rate = _number("sample rate", sample_rate)
+    signal_frequency = _number("signal frequency", signal_frequency)
+    band = _number("band", band)
     count = samples.size
     if count < 64:
         raise MeasureError(f"FFT SNDR needs at least 64 samples, got {count}")
+    if sample_rate <= 0:
+        raise MeasureError("sample rate must be positive")
     if not 0.0 < band <= 0.5 * sample_rate:
         raise MeasureError(f"band {band:g} Hz is not between 0 and fs/2")
 
@@ -365,14 +393,21 @@ def sndr_fft(samples, sample_rate, signal_frequency, band):
 
     window = blackmanharris(count, sym=False)
     power = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2
-    signal = power[signal_bin - _LOBE_BINS:signal_bin + _LOBE_BINS + 1].sum()
+    lobe = slice(signal_bin - _LOBE_BINS, signal_bin + _LOBE_BINS + 1)
     noise_mask = np.zeros(power.size, dtype=bool)
     noise_mask[_LOBE_BINS + 1:band_bin + 1] = True
-    noise_mask[signal_bin - _LOBE_BINS:signal_bin + _LOBE_BINS + 1] = False
-    noise = power[noise_mask].sum()
+    noise_mask[lobe] = False
+    read = int(noise_mask.sum())
+    density = power[noise_mask].sum() / read
+
+    # bins 1..band_bin, the excluded ones at the mean density
+    noise = density * band_bin
+    signal = power[lobe].sum() - density * (2 * _LOBE_BINS + 1)
     if noise == 0.0:
         raise MeasureError("no noise in the band, SNDR is unbounded")
-    return Spectrum(float(10.0 * math.log10(signal / noise)), signal_bin, int(noise_mask.sum()))
+    if signal <= 0.0:
+        raise MeasureError("no signal above the noise in the signal bins")
+    return Spectrum(float(10.0 * math.log10(signal / noise)), signal_bin, read)
 
 
 # loop gain
@@ -429,6 +464,8 @@ def phase_margin(frequency, loop_gain, inverted=False):
 def startup_error(time, current, read_time, operating_point):
     """Error (%) of current (A) at read_time (s) against its operating-point value (A)."""
     time, (current,) = _time_series(time, current, names=("current",))
+    read_time = _number("read time", read_time)
+    operating_point = _number("operating-point current", operating_point)
     if not time[0] <= read_time <= time[-1]:
         raise MeasureError(f"read time {read_time:g} s lies outside the record")
     if operating_point == 0 or not math.isfinite(operating_point):
@@ -440,6 +477,7 @@ def startup_error(time, current, read_time, operating_point):
 # supply
 
 def _window_mean(time, values, start, stop):
+    start, stop = _number("start", start), _number("stop", stop)
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError(f"window {start:g} to {stop:g} s is empty or outside the record "
                            f"({time[0]:g} to {time[-1]:g} s)")
@@ -478,6 +516,7 @@ def sample_bus(time, bits, sample_times, high, name="bus"):
         raise MeasureError(f"{name} has no bits")
     time, waves = _time_series(time, *bits, names=[f"{name}[{len(bits) - 1 - k}]" for k in range(len(bits))])
     sample_times = _series("sample times", sample_times)
+    high = _number("high level", high)
     if sample_times.min() < time[0] or sample_times.max() > time[-1]:
         raise MeasureError(f"{name}: sample times lie outside the record")
     if high <= 0:

@@ -1,47 +1,76 @@
-* ikaringmod StrongARM comparator with two summing input pairs and SR latch
+* ikaringmod comparator: double-tail with complementary preamps, SR latch
 
 .subckt ikaringmod_sa vdd vss clk_sa clk_en inp1 inn1 inp2 inn2 q
 
-* tail switch
-xtail tail clk_sa vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.19p ps=2.68u pd=1.38u
+* local inverted clock
+xcp clk_b clk_sa vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcn clk_b clk_sa vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* input pairs, equal, on one tail
-* small pairs keep the kickback into the ring nodes low
-xi1p sp inp1 tail vss sg13_lv_nmos w=0.5u l=0.13u as=0.095p ad=0.17p ps=0.88u pd=1.68u
-xi1n sn inn1 tail vss sg13_lv_nmos w=0.5u l=0.13u as=0.095p ad=0.17p ps=0.88u pd=1.68u
-xi2p sp inp2 tail vss sg13_lv_nmos w=0.5u l=0.13u as=0.095p ad=0.17p ps=0.88u pd=1.68u
-xi2n sn inn2 tail vss sg13_lv_nmos w=0.5u l=0.13u as=0.095p ad=0.17p ps=0.88u pd=1.68u
+* nMOS preamp
+* wide pairs for speed near mid-supply at slow, where both preamps are weak
+xnt tail_n clk_sa vss vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xn1p fall_p inp1 tail_n vss sg13_lv_nmos w=0.8u l=0.13u as=0.152p ad=0.272p ps=1.18u pd=2.28u
+xn2p fall_p inp2 tail_n vss sg13_lv_nmos w=0.8u l=0.13u as=0.152p ad=0.272p ps=1.18u pd=2.28u
+xn1n fall_n inn1 tail_n vss sg13_lv_nmos w=0.8u l=0.13u as=0.152p ad=0.272p ps=1.18u pd=2.28u
+xn2n fall_n inn2 tail_n vss sg13_lv_nmos w=0.8u l=0.13u as=0.152p ad=0.272p ps=1.18u pd=2.28u
+xnrp fall_p clk_sa vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnrn fall_n clk_sa vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* regenerative pair
-* setb falls when the summed input difference is positive
-xnp setb resetb sp vss sg13_lv_nmos w=0.5u l=0.13u as=0.095p ad=0.17p ps=0.88u pd=1.68u
-xnn resetb setb sn vss sg13_lv_nmos w=0.5u l=0.13u as=0.095p ad=0.17p ps=0.88u pd=1.68u
-xpp setb resetb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpn resetb setb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* pMOS preamp, for common modes too low for the nMOS pairs
+xpt tail_p clk_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xp1p rise_p inp1 tail_p vdd sg13_lv_pmos w=0.4u l=0.13u as=0.076p ad=0.136p ps=0.78u pd=1.48u
+xp2p rise_p inp2 tail_p vdd sg13_lv_pmos w=0.4u l=0.13u as=0.076p ad=0.136p ps=0.78u pd=1.48u
+xp1n rise_n inn1 tail_p vdd sg13_lv_pmos w=0.4u l=0.13u as=0.076p ad=0.136p ps=0.78u pd=1.48u
+xp2n rise_n inn2 tail_p vdd sg13_lv_pmos w=0.4u l=0.13u as=0.076p ad=0.136p ps=0.78u pd=1.48u
+xprp rise_p clk_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xprn rise_n clk_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* precharge
-xrsp sp clk_sa vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xrsn sn clk_sa vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xrop setb clk_sa vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xron resetb clk_sa vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* pMOS preamp into the falling nodes, crossed
+* rise_n rises first when inp is higher, so it pulls fall_p down and the
+* two preamps add wherever both work
+xjp fall_p rise_n vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xjn fall_n rise_p vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 
-* SR latch, set side: hold = nand(setb, holdb)
-xsp1 hold setb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xsp2 hold holdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xsn1 hold setb sx1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.1p ps=0.68u pd=1.28u
-xsn2 sx1 holdb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.057p ps=1.28u pd=0.68u
+* latch, held low by clk_b until the falling nodes turn its pull-ups on
+* The cross-coupled pMOS sit at the supply end. Below them, mid_p and
+* mid_n would float through the reset and keep the last decision.
+xlpp mid_p out_n vdd vdd sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.133p ps=2.08u pd=1.08u
+xlpn mid_n out_p vdd vdd sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.133p ps=2.08u pd=1.08u
+xup out_p fall_p mid_p vdd sg13_lv_pmos w=0.5u l=0.13u as=0.095p ad=0.17p ps=0.88u pd=1.68u
+xun out_n fall_n mid_n vdd sg13_lv_pmos w=0.5u l=0.13u as=0.095p ad=0.17p ps=0.88u pd=1.68u
+xlnp out_p out_n vss vss sg13_lv_nmos w=0.35u l=0.13u as=0.119p ad=0.119p ps=1.38u pd=1.38u
+xlnn out_n out_p vss vss sg13_lv_nmos w=0.35u l=0.13u as=0.119p ad=0.119p ps=1.38u pd=1.38u
+xrsp out_p clk_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrsn out_n clk_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* SR latch, reset side: holdb = nand(resetb, hold, clk_en)
-* clk_en low forces holdb high, so q is cleared even with exactly equal inputs
-xrp1 holdb resetb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xrp2 holdb hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xrp3 holdb clk_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xrn1 holdb resetb rx1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.1p ps=0.68u pd=1.28u
-xrn2 rx1 hold rx2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.057p ps=0.68u pd=0.68u
-xrn3 rx2 clk_en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.057p ps=1.28u pd=0.68u
+* equal inverters
+* Their outputs dip while the latch balances near mid-supply, so they
+* drive only the equal NAND gates below, never the SR latch, whose
+* state-dependent load would otherwise set the next decision.
+xs1 set_b out_p vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs2 set_b out_p vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xr1 reset_b out_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xr2 reset_b out_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* output driver
-xqp q holdb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xqn q holdb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* equal NAND gates, reset side held high while clk_en is low
+xs3 set set_b vdd vdd sg13_lv_pmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xs4 set vdd vdd vdd sg13_lv_pmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xs5 set set_b set_x vss sg13_lv_nmos w=0.2u l=0.13u as=0.038p ad=0.068p ps=0.58u pd=1.08u
+xs6 set_x vdd vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.038p ps=1.08u pd=0.58u
+xr3 reset reset_b vdd vdd sg13_lv_pmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xr4 reset clk_en vdd vdd sg13_lv_pmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xr5 reset reset_b reset_x vss sg13_lv_nmos w=0.2u l=0.13u as=0.038p ad=0.068p ps=0.58u pd=1.08u
+xr6 reset_x clk_en vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.038p ps=1.08u pd=0.58u
+
+* SR latch, q = nor(reset, q_b), q_b = nor(set, q)
+* q drives the kit buffer and its wire
+xq1 q_x reset vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.19p ps=2.68u pd=1.38u
+xq2 q q_b q_x vdd sg13_lv_pmos w=1u l=0.13u as=0.19p ad=0.34p ps=1.38u pd=2.68u
+xq3 q reset vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xq4 q q_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xb1 q_bx set vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.076p ps=1.48u pd=0.78u
+xb2 q_b q q_bx vdd sg13_lv_pmos w=0.4u l=0.13u as=0.076p ad=0.136p ps=0.78u pd=1.48u
+xb3 q_b set vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xb4 q_b q vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 
 .ends

@@ -13,35 +13,38 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 
-# process, supply, temperature
+# process, supply, temperature, passives
 POINTS = [
-    ("tt", 1.20, 27),
-    ("ss", 1.08, 0), ("ss", 1.08, 105), ("ss", 1.32, 0), ("ss", 1.32, 105),
-    ("ff", 1.08, 0), ("ff", 1.08, 105), ("ff", 1.32, 0), ("ff", 1.32, 105),
+    ("tt", 1.20, 27, "typ"),
+    ("ss", 1.08, 0, "wcs"), ("ss", 1.08, 105, "wcs"), ("ss", 1.32, 0, "wcs"), ("ss", 1.32, 105, "wcs"),
+    ("ff", 1.08, 0, "bcs"), ("ff", 1.08, 105, "bcs"), ("ff", 1.32, 0, "bcs"), ("ff", 1.32, 105, "bcs"),
 ]
 OUTPUTS = (0.2, 0.5, 0.8)
+GAIN = 0.8
 
 
-def deck(process, vdd, temp, vin, vshift, rising):
-    # Held at vout, the half stage's output takes only the transmission-gate current.
+def deck(process, vdd, temp, passives, vin, drive, rising):
+    # The output is held, so the half stage's own current flows into vout.
+    # drive is the pMOS gate drive vdd - vtp at vin = 0.5 V.
     level = 0 if rising else vdd
-    vtp = 1.4 - vin - vshift
-    sweep = " ".join(f"{v}" for v in OUTPUTS)
+    vtp = vdd - drive - GAIN * (vin - 0.5)
+    steps = " ".join(f"{v}" for v in OUTPUTS)
     return f"""half stage charging current
 .lib {MODELS}/cornerMOSlv.lib mos_{process}
-.lib {MODELS}/cornerCAP.lib cap_typ
+.lib {MODELS}/cornerRES.lib res_{passives}
+.lib {MODELS}/cornerCAP.lib cap_{passives}
 .include {ROOT}/ip/ikaringmod_ring.sp
 .temp {temp}
 vdd vdd 0 {vdd}
 vin in 0 {level}
 vtn vtn 0 {vin}
-vtp vtp 0 {vtp}
+vtp vtp 0 {vtp:.4f}
 vrun run 0 {vdd}
 vout out 0 0.5
 xhalf vdd 0 in out vtn vtp run 0 0 vdd ikaringmod_ring_half
 .control
 set num_threads=1
-foreach level {sweep}
+foreach level {steps}
   alter vout dc = $level
   op
   let current = abs(i(vout)) * 1e6
@@ -53,7 +56,6 @@ end
 
 
 def run(point):
-    process, vdd, temp, vin, vshift, rising = point
     with tempfile.TemporaryDirectory() as work:
         init = MODELS.parent / ".spiceinit"
         Path(work, ".spiceinit").write_text(init.read_text())
@@ -68,20 +70,23 @@ def run(point):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--vshift", default="0,0.2,0.3,0.4")
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--drive", default="0.45,0.55,0.65",
+                        help="pMOS gate drive vdd - vtp at vin = 0.5 V, in V, with commas")
+    parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args()
-    shifts = [float(v) for v in args.vshift.split(",")]
+    drives = [float(v) for v in args.drive.split(",")]
 
-    points = [(p, v, t, vin, shift, rising)
-              for p, v, t in POINTS for vin in (0.5, 0.9) for shift in shifts for rising in (True, False)]
+    points = [(process, vdd, temp, passives, vin, drive, rising)
+              for process, vdd, temp, passives in POINTS
+              for vin in (0.5, 0.9) for drive in drives for rising in (True, False)]
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(run, points))
 
-    print("process  vdd   temp  vin  vshift  edge     " + "  ".join(f"I(out={v}) uA" for v in OUTPUTS))
-    for (process, vdd, temp, vin, shift, rising), currents in results:
+    print("process  vdd   temp  vin  drive  vtp    edge     " + "  ".join(f"I(out={v}) uA" for v in OUTPUTS))
+    for (process, vdd, temp, _, vin, drive, rising), currents in results:
         edge = "rising" if rising else "falling"
-        print(f"{process:7s} {vdd:5.2f} {temp:5d} {vin:5.2f} {shift:6.2f}  {edge:8s} "
+        vtp = vdd - drive - GAIN * (vin - 0.5)
+        print(f"{process:7s} {vdd:5.2f} {temp:5d} {vin:5.2f} {drive:5.2f} {vtp:6.3f}  {edge:8s} "
               + "  ".join(f"{c:13.2f}" for c in currents))
     return 0
 

@@ -19,8 +19,9 @@ xring vdd vss vin vtp run phi0 phi1 phi2 phi3 phi4 phi5 phi6 phi7 ikaringmod_rin
 xclk vdd vss clk clk_en clk_sa ikaringmod_clkbuf
 
 * comparators
-* 0 to 3 decide at the stage edges, 4 to 7 midway between them, so every
-* phase drives exactly three comparator inputs
+* 0 to 3 decide at the stage edges, 4 to 7 midway between them. Every
+* phase drives four comparator gates on three comparators, so the loads are
+* equal without dummies.
 xsa0 vdd vss clk_sa clk_en phi0 phi4 phi0 phi4 cmp0 ikaringmod_sa
 xsa1 vdd vss clk_sa clk_en phi1 phi5 phi1 phi5 cmp1 ikaringmod_sa
 xsa2 vdd vss clk_sa clk_en phi2 phi6 phi2 phi6 cmp2 ikaringmod_sa

@@ -1,0 +1,54 @@
+ikaringmod tuning curve of the ring assembly at nine DC inputs
+
+.include ../ip/ikaringmod_analog.sp
+
+.param vdd=1.2
+
+* supplies and controls
+vdda vdd 0 {vdd}
+vpwr_en pwr_en 0 {vdd}
+* run and clk_en rise on a falling clock edge
+vrun run 0 pwl(0 0 7n 0 7.1n {vdd})
+vclk_en clk_en 0 pwl(0 0 7n 0 7.1n {vdd})
+
+* sources as the processor gives them
+vin vin_src 0 0.5
+rin vin_src vin 1k
+vref vref_src 0 0.7
+rref vref_src vref 1k
+vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
+rclk clk_src clk 100
+
+xanalog vdd 0 vin vref clk pwr_en run clk_en
++ cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 cmp7 ikaringmod_analog
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Each input starts from its own operating point, with vtp already at its
+* DC value and the ring held in reset, so no time is spent settling the
+* complement generator. vtp still moves while the ring starts, so 30 ns
+* pass before the periods are counted, and then there is time for six
+* periods at 85% of the lowest frequency seen at any corner.
+let vins = vector(9) * 0.05 + 0.5
+let lowest = 0.85 * (25e6 + 210e6 * (vins - 0.5))
+let stops = 42n + 6 / lowest
+foreach point 0 1 2 3 4 5 6 7 8
+  let vin_now = vins[$point]
+  let stop_now = stops[$point]
+  alter vin dc = $&vin_now
+  save xanalog.phi0 xanalog.phi1 xanalog.phi2 xanalog.phi3
+  + xanalog.phi4 xanalog.phi5 xanalog.phi6 xanalog.phi7
+  + xanalog.vtp xanalog.clk_sa cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 cmp7
+  tran 20p $&stop_now 0 50p
+  wrdata tune_{$point}.txt xanalog.phi0 xanalog.phi1 xanalog.phi2 xanalog.phi3
+  + xanalog.phi4 xanalog.phi5 xanalog.phi6 xanalog.phi7
+  + xanalog.vtp xanalog.clk_sa cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 cmp7
+  echo "tune point $point vin $&vin_now"
+  destroy all
+end
+.endc
+
+.end

@@ -1,0 +1,204 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from ikaringmod import tuning  # noqa: E402
+
+
+def square(time, frequency, delay=0.0, high=1.2):
+    return high * (np.sin(2 * np.pi * frequency * (time - delay)) > 0)
+
+
+def sine(time, frequency, delay=0.0, high=1.2):
+    return 0.5 * high * (1 + np.sin(2 * np.pi * frequency * (time - delay)))
+
+
+# frequency
+
+def test_whole_periods_known_frequency():
+    time = np.linspace(0, 200e-9, 200001)
+    found = tuning.whole_periods(time, sine(time, 50e6), 0.6, start=10e-9, rearm=0.36)
+    assert found.frequency == pytest.approx(50e6, rel=1e-5)
+    assert found.periods == 6
+    assert found.edges[0] == pytest.approx(60e-9, rel=1e-6)
+
+
+def test_whole_periods_too_few():
+    time = np.linspace(0, 100e-9, 10001)
+    with pytest.raises(tuning.TuningError):
+        tuning.whole_periods(time, sine(time, 30e6), 0.6, start=0.0, rearm=0.36)
+
+
+def test_whole_periods_garbled():
+    time = np.linspace(0, 100e-9, 101)
+    wave = sine(time, 50e6)
+    wave[40] = np.nan
+    with pytest.raises(tuning.TuningError):
+        tuning.whole_periods(time, wave, 0.6, start=0.0, rearm=0.36)
+
+
+def test_rising_edges_ignore_a_dip():
+    time = np.linspace(0, 100e-9, 100001)
+    wave = sine(time, 20e6, delay=25e-9)
+    # a 100 mV dip just after each mid-supply crossing
+    for edge in (25e-9, 75e-9):
+        wave -= 0.1 * np.exp(-((time - edge - 0.3e-9) / 0.1e-9) ** 2)
+    assert tuning.crossings(time, wave, 0.6).size == 4
+    edges = tuning.rising_edges(time, wave, 0.6, rearm=0.36)
+    assert edges == pytest.approx([25e-9, 75e-9], abs=1e-11)
+    with pytest.raises(tuning.TuningError):
+        tuning.rising_edges(time, wave, 0.6, rearm=0.7)
+
+
+def test_drift_sign_and_size():
+    time = np.linspace(0, 1e-6, 100001)
+    ramp = 0.5 + 2e-3 * time / 1e-6
+    edges = np.linspace(0, 1e-6, 11)
+    assert tuning.drift(time, ramp, edges) == pytest.approx(1e-3, rel=1e-3)
+    assert tuning.drift(time, ramp[::-1], edges) == pytest.approx(-1e-3, rel=1e-3)
+
+
+def test_drift_ignores_ripple_over_whole_periods():
+    time = np.linspace(0, 1e-6, 100001)
+    # 15 mV of ripple at 7 periods in the window, no drift
+    ripple = 0.45 + 15e-3 * np.sin(2 * np.pi * 7e6 * time)
+    edges = np.arange(8) / 7e6
+    assert tuning.drift(time, ripple, edges) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_drift_needs_edges_inside():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(tuning.TuningError):
+        tuning.drift(time, np.zeros(11), [0.5e-6, 1.5e-6, 2e-6])
+    with pytest.raises(tuning.TuningError):
+        tuning.drift(time, np.zeros(11), [0.1e-6, 0.2e-6])
+
+
+# tuning line
+
+def test_linearity_of_a_bow():
+    vin = np.linspace(0.5, 0.9, 9)
+    straight = 100e6 * (vin - 0.5) / 0.4 + 20e6
+    bow = 0.01 * 100e6 * ((vin - 0.7) / 0.2) ** 2
+    line = tuning.linearity(vin, straight + bow)
+    # nine samples of a parabola of 1% of span leave 7/12 of it after the best line
+    assert line.deviation_pct == pytest.approx(7 / 12, rel=1e-6)
+    assert line.fmin == pytest.approx(20e6 + 1e6)
+    assert line.span == pytest.approx(100e6, rel=1e-9)
+    assert tuning.linearity(vin, straight).deviation_pct == pytest.approx(0.0, abs=1e-9)
+
+
+def test_linearity_order_does_not_matter():
+    vin = np.linspace(0.5, 0.9, 9)
+    frequency = 50e6 + 250e6 * (vin - 0.5) + 1e6 * np.sin(9 * vin)
+    forward = tuning.linearity(vin, frequency)
+    backward = tuning.linearity(vin[::-1], frequency[::-1])
+    assert forward == backward
+
+
+def test_linearity_of_a_step():
+    vin = np.linspace(0.5, 0.9, 9)
+    frequency = 20e6 + 250e6 * (vin - 0.5)
+    frequency[4] = frequency[3]
+    line = tuning.linearity(vin, frequency)
+    assert line.deviation_pct > 5.0
+    assert line.fmax == pytest.approx(120e6)
+
+
+def test_locked():
+    assert tuning.locked(31.25e6, 250e6)
+    assert tuning.locked(93.75e6 * (1 + 5e-5), 250e6)
+    assert not tuning.locked(31.3e6, 250e6)
+    assert not tuning.locked(250e6 / 9, 250e6)
+    with pytest.raises(tuning.TuningError):
+        tuning.locked(-1.0, 250e6)
+
+
+def test_linearity_rejects_falling_curve_and_bad_input():
+    vin = np.linspace(0.5, 0.9, 9)
+    with pytest.raises(tuning.TuningError):
+        tuning.linearity(vin, 200e6 - 100e6 * vin)
+    with pytest.raises(tuning.TuningError):
+        tuning.linearity(vin[:5], np.arange(4.0))
+    with pytest.raises(tuning.TuningError):
+        tuning.linearity(vin, ["a"] * 9)
+
+
+# decision phases
+
+def test_ring_phase():
+    edges = np.array([0.0, 10e-9, 20e-9])
+    phase = tuning.ring_phase(edges, np.array([2.5e-9, 15e-9, 25e-9]))
+    assert phase[:2] == pytest.approx([90.0, 180.0])
+    assert np.isnan(phase[2])
+
+
+def decisions_for(rising, falling, count=400, seed=1):
+    generator = np.random.default_rng(seed)
+    phase = generator.uniform(0, 360, count)
+    width = (falling - rising) % 360
+    return phase, (((phase - rising) % 360) < width).astype(float)
+
+
+@pytest.mark.parametrize("rising, falling", [(30.0, 210.0), (200.0, 20.0), (350.0, 170.0)])
+def test_transitions_found(rising, falling):
+    phase, decision = decisions_for(rising, falling)
+    found = tuning.transitions(phase, decision)
+    assert found.rising_deg == pytest.approx(rising, abs=3.0)
+    assert found.falling_deg == pytest.approx(falling, abs=3.0)
+    assert found.mismatches == 0
+
+
+def test_transitions_swapped_polarity():
+    phase, decision = decisions_for(30.0, 210.0)
+    found = tuning.transitions(phase, 1 - decision)
+    assert found.rising_deg == pytest.approx(210.0, abs=3.0)
+    assert found.falling_deg == pytest.approx(30.0, abs=3.0)
+
+
+def test_transitions_count_mismatches():
+    phase, decision = decisions_for(90.0, 270.0)
+    decision[np.argmin(np.abs(phase - 180.0))] = 0.0
+    found = tuning.transitions(phase, decision)
+    assert found.mismatches == 1
+    assert found.rising_deg == pytest.approx(90.0, abs=3.0)
+
+
+def test_transitions_need_both_values():
+    phase = np.linspace(0, 350, 36)
+    with pytest.raises(tuning.TuningError):
+        tuning.transitions(phase, np.ones(36))
+    with pytest.raises(tuning.TuningError):
+        tuning.transitions(phase, np.full(36, 0.5))
+
+
+def test_grid_deviation():
+    phases = 22.5 * np.arange(16) + 10.0
+    phases[5] += 4.0
+    grid = tuning.grid_deviation(phases[::-1])
+    assert grid.deviation_deg == pytest.approx(2.0)
+    assert grid.offset_deg == pytest.approx(12.0)
+
+    wrapped = (22.5 * np.arange(16) + 355.0) % 360.0
+    assert tuning.grid_deviation(wrapped).deviation_deg == pytest.approx(0.0, abs=1e-9)
+
+
+def test_grid_deviation_needs_sixteen():
+    with pytest.raises(tuning.TuningError):
+        tuning.grid_deviation(22.5 * np.arange(15))
+
+
+def test_crossing_levels():
+    time = np.linspace(0, 100e-9, 100001)
+    first = 0.6 + 0.6 * np.sin(2 * np.pi * 20e6 * time)
+    second = 0.2 + 0.6 * np.sin(2 * np.pi * 20e6 * time + np.pi)
+    levels = tuning.crossing_levels(time, first, second)
+    # they cross where sin = -1/3, at a mean level of 0.4 V
+    assert levels == pytest.approx(np.full(levels.size, 0.4), abs=1e-4)
+    assert levels.size == 4
+    with pytest.raises(tuning.TuningError):
+        tuning.crossing_levels(time, first + 2.0, second)

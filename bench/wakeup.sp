@@ -8,6 +8,12 @@ ikaringmod wake-up, whole circuit with the logic in d_cosim
 .model ikaringmod_logic d_cosim simulation="ivlng" delay=20p
 + sim_args=["$ROOT/build/logic/ikaringmod_logic.vvp"]
 
+* reltol 1e-3 for the whole circuit: in a 0.6 us run at tt and vin = 0.5 V,
+* 10 of 150 single-clock advances differed from a run at 1e-4 but their sum
+* over the 80 clocks after release did not, and the power was 0.004% apart,
+* in half the CPU time (scratch runs, doc/notes.rst)
+.options reltol=1e-3
+
 * supplies
 vdda vdd 0 {vdd}
 vddd vddd 0 {vdd}

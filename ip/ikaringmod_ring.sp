@@ -5,11 +5,13 @@
 
 * gated inverter
 * Its on-resistance bends the curve down and weakens at cold, the gate's
-* bow bends it up and grows at hot. These widths balance the two.
-xpr p1 runb vdd vdd sg13_lv_pmos w=1.3u l=0.13u as=0.442p ad=0.247p ps=3.28u pd=1.68u
-xpi x in p1 vdd sg13_lv_pmos w=1.3u l=0.13u as=0.247p ad=0.442p ps=1.68u pd=3.28u
-xni x in n1 vss sg13_lv_nmos w=0.65u l=0.13u as=0.124p ad=0.221p ps=1.03u pd=1.98u
-xnr n1 run vss vss sg13_lv_nmos w=0.65u l=0.13u as=0.221p ad=0.124p ps=1.98u pd=1.03u
+* bow bends it up and grows at hot. These widths balance the two at tt
+* with the comparators' kickback copies loading the phases: 1.3/0.65 um
+* bowed up by 0.75% of span at 27 C, 0.8/0.4 um bent down by 0.46%.
+xpr p1 runb vdd vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.19p ps=2.68u pd=1.38u
+xpi x in p1 vdd sg13_lv_pmos w=1.0u l=0.13u as=0.19p ad=0.34p ps=1.38u pd=2.68u
+xni x in n1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.095p ad=0.17p ps=0.88u pd=1.68u
+xnr n1 run vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.095p ps=1.68u pd=0.88u
 
 * tuning gate
 * 3.6 kohm of degeneration takes most of the bow out of the pMOS share

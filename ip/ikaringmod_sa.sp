@@ -7,21 +7,22 @@ xcp clk_b clk_sa vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28
 xcn clk_b clk_sa vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * nMOS preamp
-* wide pairs for speed near mid-supply at slow, where both preamps are weak
-xnt tail_n clk_sa vss vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
-xn1p fall_p inp1 tail_n vss sg13_lv_nmos w=0.8u l=0.13u as=0.152p ad=0.272p ps=1.18u pd=2.28u
-xn2p fall_p inp2 tail_n vss sg13_lv_nmos w=0.8u l=0.13u as=0.152p ad=0.272p ps=1.18u pd=2.28u
-xn1n fall_n inn1 tail_n vss sg13_lv_nmos w=0.8u l=0.13u as=0.152p ad=0.272p ps=1.18u pd=2.28u
-xn2n fall_n inn2 tail_n vss sg13_lv_nmos w=0.8u l=0.13u as=0.152p ad=0.272p ps=1.18u pd=2.28u
+* 0.6 um pairs: with their dummies below, the input load and the power
+* grow with the pair width, and 0.6 um still decides in time at slow
+xnt tail_n clk_sa vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xn1p fall_p inp1 tail_n vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
+xn2p fall_p inp2 tail_n vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
+xn1n fall_n inn1 tail_n vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
+xn2n fall_n inn2 tail_n vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
 xnrp fall_p clk_sa vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xnrn fall_n clk_sa vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * pMOS preamp, for common modes too low for the nMOS pairs
-xpt tail_p clk_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xp1p rise_p inp1 tail_p vdd sg13_lv_pmos w=0.4u l=0.13u as=0.076p ad=0.136p ps=0.78u pd=1.48u
-xp2p rise_p inp2 tail_p vdd sg13_lv_pmos w=0.4u l=0.13u as=0.076p ad=0.136p ps=0.78u pd=1.48u
-xp1n rise_n inn1 tail_p vdd sg13_lv_pmos w=0.4u l=0.13u as=0.076p ad=0.136p ps=0.78u pd=1.48u
-xp2n rise_n inn2 tail_p vdd sg13_lv_pmos w=0.4u l=0.13u as=0.076p ad=0.136p ps=0.78u pd=1.48u
+xpt tail_p clk_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xp1p rise_p inp1 tail_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.68u pd=1.28u
+xp2p rise_p inp2 tail_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.68u pd=1.28u
+xp1n rise_n inn1 tail_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.68u pd=1.28u
+xp2n rise_n inn2 tail_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.68u pd=1.28u
 xprp rise_p clk_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xprn rise_n clk_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
@@ -30,6 +31,29 @@ xprn rise_n clk_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.
 * two preamps add wherever both work
 xjp fall_p rise_n vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xjn fall_n rise_p vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+
+* kickback dummies
+* Each input also drives a copy of its preamp device clocked the other way.
+* The pairs take channel and overlap charge from the inputs when they fire
+* and the copies give back the same charge at the same edge, so the ring
+* nodes see a nearly constant gate load instead of a kick every clock.
+* Without them the ring locked to rational fractions of the clock.
+* nMOS copies: drains rise with clk_sa, sources held low in reset
+xdnt dtail_n clk_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xdn1p clk_sa inp1 dtail_n vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
+xdn2p clk_sa inp2 dtail_n vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
+xdn1n clk_sa inn1 dtail_n vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
+xdn2n clk_sa inn2 dtail_n vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
+* pMOS copies: sources held high in reset, drains pulled low while deciding
+* The drains rise in reset only through a copy that conducts, as rise_p and
+* rise_n do while deciding. Drains on a clock left an offset above vdd - |Vtp|.
+xdpt dtail_p clk_sa vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xdp1p drise_p inp1 dtail_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.68u pd=1.28u
+xdp2p drise_p inp2 dtail_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.68u pd=1.28u
+xdp1n drise_n inn1 dtail_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.68u pd=1.28u
+xdp2n drise_n inn2 dtail_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.68u pd=1.28u
+xdrp drise_p clk_sa vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xdrn drise_n clk_sa vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * latch, held low by clk_b until the falling nodes turn its pull-ups on
 * The cross-coupled pMOS sit at the supply end. Below them, mid_p and

@@ -21,7 +21,7 @@ xclk vdd vss clk clk_en clk_sa ikaringmod_clkbuf
 * comparators
 * 0 to 3 decide at the stage edges, 4 to 7 midway between them. Every
 * phase drives four comparator gates on three comparators, so the loads are
-* equal without dummies.
+* equal without dummy comparators.
 xsa0 vdd vss clk_sa clk_en phi0 phi4 phi0 phi4 cmp0 ikaringmod_sa
 xsa1 vdd vss clk_sa clk_en phi1 phi5 phi1 phi5 cmp1 ikaringmod_sa
 xsa2 vdd vss clk_sa clk_en phi2 phi6 phi2 phi6 cmp2 ikaringmod_sa

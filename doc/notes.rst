@@ -1,0 +1,749 @@
+Design notes
+============
+
+These notes keep the design failures met while building ikaringmod, each
+with its cause and fix, the recorded attempts at limits still missed, and
+the runs made outside CI. Every figure is from the schematic with estimated
+wire loads, and names the run that made it. Runs named ``signoff sim``
+used the project's configuration at the corner given.
+
+One-stage sweep
+---------------
+
+``make stage-sweep`` holds the output of one half stage at 0.2, 0.5 and
+0.8 V and reads its current at the nine process, supply and temperature
+points. The drive is vdd - vtp at vin = 0.5 V. Currents in uA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - rising at vin = 0.5 V, out 0.5 V, drive 0.45 / 0.55 / 0.65 V
+     - rising at vin = 0.9 V
+     - falling at vin = 0.5 V, out 0.2 / 0.5 / 0.8 V
+     - falling at vin = 0.9 V
+   * - tt 1.2 V 27 C
+     - 4.35 / 10.71 / 18.43
+     - 40.3 / 37.3 / 34.3
+     - 1.64 / 1.85 / 1.97
+     - 5.9 / 9.5 / 13.7
+   * - ss 1.08 V 0 C
+     - 0.67 / 4.10 / 9.90
+     - 27.2 / 25.0 / 21.9
+     - 0.72 / 0.80 / 0.86
+     - 5.1 / 7.3 / 16.4
+   * - ss 1.08 V 105 C
+     - 3.27 / 7.94 / 13.75
+     - 29.9 / 27.8 / 23.1
+     - 0.99 / 1.13 / 1.25
+     - 3.9 / 6.2 / 26.5
+   * - ss 1.32 V 0 C
+     - 0.87 / 4.99 / 11.72
+     - 32.1 / 29.7 / 27.9
+     - 0.73 / 0.81 / 0.87
+     - 5.2 / 7.5 / 7.9
+   * - ss 1.32 V 105 C
+     - 3.87 / 9.24 / 15.93
+     - 34.9 / 32.6 / 30.8
+     - 1.00 / 1.14 / 1.21
+     - 3.9 / 6.3 / 6.9
+   * - ff 1.08 V 0 C
+     - 7.18 / 14.91 / 23.75
+     - 48.4 / 44.6 / 35.1
+     - 2.72 / 3.16 / 3.45
+     - 7.3 / 12.7 / 54.2
+   * - ff 1.08 V 105 C
+     - 12.56 / 20.34 / 28.78
+     - 51.8 / 48.2 / 35.0
+     - 2.42 / 3.12 / 4.82
+     - 5.3 / 10.4 / 69.5
+   * - ff 1.32 V 0 C
+     - 8.41 / 17.12 / 27.10
+     - 55.2 / 51.2 / 48.1
+     - 2.75 / 3.20 / 3.39
+     - 7.5 / 12.9 / 14.3
+   * - ff 1.32 V 105 C
+     - 14.24 / 22.94 / 32.47
+     - 58.6 / 55.1 / 51.5
+     - 2.44 / 3.15 / 3.33
+     - 5.4 / 9.9 / 14.4
+
+At a fixed drive the rising current at the bottom of the range moves 20
+times between ss cold and ff hot, so the shift has to follow the pMOS
+threshold and not only vdd. The drive is set to the threshold plus 0.11 to
+0.16 V, which keeps a few uA at the bottom at every point. The falling edge
+at vin = 0.5 V, slow and cold, gets 0.72 to 0.86 uA through the gate nMOS
+(DR13). The latch pulls the node the rest of the way once its partner has
+risen, and the ring alone still runs at 27 MHz there.
+
+Complement generator
+--------------------
+
+The complement generator sets vtp = vdd - Vrep - delta - k (vtn - 0.5 V)
+with k = 0.8, where Vrep is the source-gate voltage of a replica of the
+tuning pMOS at 2.5 uA. R1 (50 kohm) and R2 (40 kohm) are in inverting
+feedback around a two-stage Miller amplifier whose other input is a centre
+node, 0.222 vref + 0.556 of the replica node, from three rppd resistors.
+The replica's weight is 1 / (1 + k), so vtp follows vdd and the pMOS
+threshold one for one. In power-down the replica carries no current and the
+divider's ground leg is switched off, so vin and vref see no DC path.
+
+The plan's shift current into the summing node was tried and dropped. A
+current into an inverting summing node follows vdd only through a mirror,
+whose own gate-source voltage adds a second threshold, and a part taken from
+the bias current grows by 25% from 0 to 105 C, which moved the shift by
+0.14 V the wrong way (scratch DC runs of 96 variants, best error 0.24 V
+against the wanted drive). The centre node holds the drive to the pMOS
+threshold within 0.05 V at every corner. vtp stays between 0.15 V at
+vin = 0.9 V and vdd - abs(Vtp) - 0.1 V at vin = 0.5 V at all ten points
+(DR11), and k is 0.8 rather than 0.85 because at slow those two bounds leave
+no room for 0.85. The plan's 41 uA sink assumed some 15 uA through R2 from
+the shift current; without it R2 carries at most 8 uA, so the sink is 21 uA
+at tt (DR12).
+
+``signoff sim ... cg_loop`` at vin = 0.5 and 0.9 V: phase margin 73.5 and
+68.2 degrees at tt, 75.0 and 66.9 at slow, 72.3 and 69.0 at fast, unity gain
+13.4 to 19.8 MHz, DC loop gain 39.6 to 44.9 dB. With a 14 um Miller
+capacitor the margin was 55.6 to 62.8 degrees, so it is 20 um. The first
+draft's amplifier had a DC loop gain of only 2.2 to 26, because its 10/1 um
+driver needed so much gate drive that the stage-1 input device sat in
+triode. Its phase margin of 90 to 116 degrees passed the row while the loop
+hardly worked, so the DC loop gain is now a row of its own (cg_loop_gain,
+at least 36 dB).
+
+Tuning curve
+------------
+
+The ring alone with an ideal vtp showed four things. The pMOS path is
+concave (velocity saturation) and the gate nMOS convex, growing at hot as
+its threshold falls. A latch with a pMOS half held the high side against
+the weak falling edge and stalled the ring below about 20 MHz, which bent
+the bottom down by 1 to 4% of span, so the latch is two weak nMOS
+pull-downs. With the drive held at the pMOS threshold plus 0.16 V, five of
+the six points reached 0.25 to 0.58% and ss at 0 C 1.16%. And span against
+highest frequency does not close by the drive alone: ss at 105 C spanned
+91 MHz where ff at 0 C reached 206 MHz, since the slope follows the devices'
+transconductance.
+
+Three recorded attempts at tuning_linearity, ring alone with vtp from the
+schematic complement generator and the comparator gates as plain loads
+(scratch runs), lowest to highest frequency in MHz and linearity in % of
+span:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - 1: inverter 1/0.5 um
+     - 2: inverter 2/1 um, 6.2 kohm rppd
+     - 3: inverter 1.3/0.65 um (kept)
+   * - tt 27 C
+     - 34.8-167.3, 0.36
+     -
+     - 36.7-177.9, 0.33
+   * - tt 0 C
+     - 32.5-170.9, 0.58
+     - 27.7-162.9, 1.29
+     - 34.5-181.9, 0.14
+   * - tt 105 C
+     - 40.1-156.9, 0.31
+     - 34.6-149.8, 1.81
+     - 41.7-166.0, 0.98
+   * - ss 0 C
+     - 25.3-129.3, 1.51
+     - 23.0-131.5, 0.94
+     - 27.2-139.6, 0.55
+   * - ss 105 C
+     - 31.6-122.0, 0.32
+     - 28.9-125.3, 1.86
+     - 33.1-131.3, 0.74
+   * - ff 0 C
+     - 42.0-208.8, 0.63
+     - 33.2-185.9, 2.16
+     - 43.6-219.3, 0.82
+   * - ff 105 C
+     - 49.7-187.7, 0.53
+     - 40.5-168.0, 1.72
+     - 51.0-195.2, 1.00
+
+The inverter limits the top at cold in attempt 1, attempt 2 is convex
+everywhere, and attempt 3 lies between them with its worst point at 1.0%.
+What is left is the temperature dependence of the gate nMOS share, which a
+shift in vtp does not reach.
+
+In the ring assembly (``signoff sim ... tune``, nine DC inputs, each from
+its own operating point, periods counted from 30 ns after release) the
+clocked comparators pull the ring onto rational fractions of 250 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - lowest to highest (MHz)
+     - span (MHz)
+     - linearity (% of span)
+     - locked points
+     - decision deviation (deg)
+     - crossing levels (V)
+   * - tt 0 C
+     - 31.25-156.1
+     - 124.9
+     - 1.36
+     - 2
+     - 5.0
+     - 0.534-0.789
+   * - tt 105 C
+     - 31.25-141.2
+     - 109.9
+     - 2.17
+     - 2
+     - 6.3
+     - 0.517-0.806
+   * - slow 0 C
+     - 27.3-117.1
+     - 89.8
+     - 4.89
+     - 2
+     - 13.1
+     - 0.495-0.750
+   * - slow 105 C
+     - 31.25-110.5
+     - 79.3
+     - 2.61
+     - 1
+     - 6.5
+     - 0.460-0.745
+   * - fast 0 C
+     - 31.25-187.6
+     - 156.4
+     - 1.61
+     - 1
+     - 6.0
+     - 0.530-0.809
+   * - fast 105 C
+     - 44.0-167.1
+     - 123.1
+     - 1.52
+     - 0
+     - 6.1
+     - 0.529-0.850
+
+At tt, 0 C and vin = 0.5 V the ring runs at 31.64 MHz with the comparator
+clock gated and locks at exactly 31.25 MHz (250/8) when it runs (scratch
+runs of the analog top, 400 ns). It still locked with the ring devices
+doubled and 10 fF of cmim on each node, with vtp from an ideal source, and
+with 1 pF on vtp, so the pull comes through the phase nodes from the
+comparators' input kick. The comparator load and kick also slow the ring by
+10 to 15%, which costs the span at slow. Fast at 105 C has no locked point
+and still bows by 1.52% (1.00% alone), so the bow at hot is real. The
+phase pairs cross between 0.46 and 0.85 V, inside the comparator's
+0.1 V to vdd - 0.1 V.
+
+Failures met:
+
+* The first one-stage sweep loaded no resistor corner and failed once the
+  half stage held an rppd. It now loads the resistor and capacitor corners
+  of each point.
+* Mirrors of 1 um length in weak inversion copied 5 uA as 12 to 15 uA into a
+  drain at 0.3 V. They are 2 um long.
+* ngspice read ``tune_$&point.txt`` as the vector ``point.txt``; the file
+  name is written ``tune_{$point}.txt``.
+* Kickback puts dips of some 50 mV on the slow phase edges, and a plain
+  mid-supply crossing counted some edges twice. The crossing now re-arms
+  only after the phase has fallen below 30% of the supply.
+* vtp moved 0.67 mV within 40 ns of release at slow, 105 C and 0.9 V, so the
+  tune bench waits 30 ns before it counts periods.
+* A 100 ps step limit read 98.36 MHz where 50 ps read 98.07 MHz (tt, 0 C,
+  0.7 V, clock gated, 150 ns), 0.25% of the span, so the tune bench keeps
+  50 ps.
+
+Bias reference
+--------------
+
+The reference is a beta multiplier with a 1:8 nMOS pair (4/1 and 32/1 um)
+over a 52 kohm rppd, 2 um wide for matching. Its pair runs at the weak edge
+of moderate inversion (126 mV across the rppd at tt), so the current
+follows kT/q over R and spreads about as that ratio does over the resistor
+corners. It sources 5.01, 4.08 and 6.85 uA into the complement generator's
+bias diode at tt, slow and fast (op runs, loaded by the complement
+generator), and draws 12.2 uW at tt. The corner crossings (ss at 105 C, ff
+at 1.08 V and 0 C, passives against transistors) give 4.15 to 6.75 uA.
+Going deeper into weak inversion (a 40/1 um diode) did not narrow the
+spread (0.80 and 1.47 of tt) and slowed the wake-up.
+
+Failures met:
+
+* The first resize with a 20 um diode dropped nbias to 0.24 V, and the 2/1 um
+  sense device could no longer hold the kick node low against the 0.58 uA
+  pull-up. The kick device stayed on and the output rose to 23.7 uA. The
+  sense device is now 2/0.5 um and the pull-up's gate sits on nbias, so its
+  drive falls once the core runs (0.28 uA at tt, 0.47 uA at fast).
+* With 2 um pMOS lengths and a 0.5/0.5 um kick device the current overshot
+  up to 12 times its final value and settled in 69 to 103 ns after pwr_en,
+  against the 100 ns of the wake-up sequence. 1 um pMOS lengths and a
+  0.15/2 um kick device settle in 15, 44 and 16 ns at tt, slow and fast
+  (``signoff sim ... bias_startup``, enable_settle_ns), and within 46 ns at
+  every crossing run with ``--at``.
+* With pwr_en low the wide device leaked 0.83 uA from pbias into the rppd at
+  fast, most of the 1 uA power-down budget. A series switch on its drain
+  brings the block to 25 nA (op, pwr_en low).
+
+The start-up fault. The reference starts itself after a pwr_en step: at
+very low current its loop gain is the 1:8 ratio, and the power-down switch
+shares charge into pbias at the enable edge. So a start-up branch that is
+simply disconnected is not caught by reference_startup. Runs on patched
+copies with ``signoff sim ... bias_startup``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - tt
+     - slow
+     - fast
+   * - kick drain on a net of its own
+     - passes, 39 ns
+     - passes, 94 ns
+     - passes, 16 ns
+   * - pull-up cut from its supply
+     - passes, 47 ns
+     - passes, 182 ns
+     - passes, 20 ns
+   * - kick drain on nbias (planted as bias_kick_wrong_node)
+     - fails, 98.2%
+     - fails, 99.8%
+     - passes, 16 ns
+
+At fast the core starts from leakage within about 100 ns even with no
+start-up branch, so no start-up fault can fail the row there. Moving the
+power-down switch to the ground end of the rppd removes the charge-sharing
+kick, so a removed branch then fails at tt and slow, but the wake-up slows
+to 46, 58 and 38 ns. That change was not taken, since it makes the design
+slower only so that a fault is caught.
+
+
+Comparator and clock buffer
+---------------------------
+
+The specification names StrongARM comparators. The comparator as built is a
+double-tail latch with complementary preamps, because a StrongARM's nMOS
+pair makes no decision at common modes at or below 0.5 V at slow and
+decides 2.13 ns late at 0.54 V (FL3). This changes the architecture and is
+listed as open until the plan is reviewed again.
+
+The nMOS preamp (first 0.8 um pairs and a 1.6 um tail, 0.6 and 1.2 um
+since the kickback copies below) works at middle and high common modes,
+the pMOS preamp (first 0.4 and 0.6 um, now 0.3 and 0.45 um) at low ones, and it acts
+on the same falling nodes through 0.2 um nMOS, so the two add where both
+work. The falling nodes gate the pull-ups of the latch. The latch outputs
+drive only equal inverters, which drive only equal NAND gates, which set a
+NOR SR latch, so the SR latch's state never loads the latch. The reset-side
+NAND takes clk_en, so q is low while clk_en is low. The clock buffer is a
+NAND2 of clk and clk_en and one 6/3 um inverter, 96, 136 and 75 ps at tt,
+slow and fast.
+
+``signoff sim ... comparator``, as first built: at tt, slow and fast it decides 1 mV of
+either sign after either previous decision at every level from 0.1 V to
+vdd - 0.1 V, with no wrong decision (248 cases a corner) and no output left
+high while cleared. The latest decision comes 0.665, 1.493 and 0.419 ns
+after the clock source's edge, and eight comparators with the clock buffer
+take 124 uW at tt. The crossings ss at 105 C, ss at 1.32 V and ff at
+1.08 V (both temperatures) give no wrong decision and 0.59 to 1.16 ns.
+One input is 1.32 fF in reset and 2.06 fF while deciding (ac runs at 0.6 V,
+tt), so each ring phase carries about 8.2 fF while the comparators decide.
+Kickback is common mode, 72 mV through the bench's 3 kohm at tt, with under
+1 mV between the pins of a pair. No mismatch run was made, so the
+comparator's offset is not known yet.
+
+Failures met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first draft keeps its last decision (FL2)
+     - The SR latch's NAND2 and NAND3 loaded setb and resetb unequally and by state.
+     - Equal inverters, then equal NAND gates, between the latch and the SR latch.
+   * - No decision below 0.4 to 0.5 V, and 2.13 ns at 0.54 V, at slow (FL3)
+     - Minimum nMOS pairs only, near threshold at slow.
+     - A pMOS preamp for low common modes and 0.8 um nMOS pairs.
+   * - A double-tail with a separately clocked latch tail decided the wrong sign at 0.7 V and above at tt
+     - The nMOS preamp fell in 70 ps, before the latch tail turned on, and coupled into the latch outputs against the input.
+     - Latch pull-ups gated by the falling nodes, with no separate latch tail.
+   * - Decisions toggled every cycle at interpolating spreads of 0.45 V and more, at tt
+     - The latch outputs balanced at 0.56 V for about 300 ps, at the inverters' threshold, and the inverters fed the SR latch's state back.
+     - Inverter then equal NAND gate on each side.
+   * - NOR gates after the latch gave 11 wrong decisions at slow and 49 at fast
+     - Their threshold lay below the latch's balance point, so both fell while it balanced.
+     - As above.
+   * - Single inverters into a NAND SR latch gave 20 to 22 wrong decisions at fast
+     - The inverters' outputs dipped while the latch balanced, by amounts that depended on the SR latch's state.
+     - As above. Skewed inverters were tried first: 2.0 to 2.4 ns at slow and still 3 to 6 wrong at fast.
+   * - The node between the input-gated pull-up and the cross-coupled pMOS floated through reset at a level set by the last decision
+     - Device order in the pull-up stack (found by reading).
+     - The cross-coupled pMOS sit at the supply end.
+
+With rail inputs that sum to exactly zero (inp1 = vdd, inn1 = 0, inp2 = 0,
+inn2 = vdd) q came out low after either previous decision at tt, so that
+decision is set by the circuit's residual asymmetry, not by memory (FL4).
+The ring has to keep its edges overlapping so that a summing comparator
+never sees that case at a crossing.
+
+
+Comparator kickback and the ring
+--------------------------------
+
+The clocked comparators pulled the ring onto rational fractions of the
+250 MHz clock (31.25, 62.5 and 93.75 MHz in the tune runs above). Scratch
+runs held one comparator's inputs at DC through ideal sources, with the
+other seven on the clock buffer, and integrated the charge each source gave
+over each half of a clock period (tt, 27 C). The kick is not a fixed
+charge: it grows with the input level, from 0.065 fC a pin pair at 0.2 V to
+1.20 fC at 1.0 V on the rising edge, and the falling edge returns it. It is
+a step of gate capacitance (about 0.7 fF a pin between reset and deciding)
+plus a small offset. Each ring phase carries four pins, so the kick is 1.4
+to 2.4 fC a clock at the crossing levels, 50 to 100 mV on a node of some
+25 fF. Eight identical phases 45 degrees apart make its net effect repeat
+every 45 degrees of ring phase, so the ring locks wherever 250 MHz times
+p/8 lies within its lock range. At tt, 0 C and vin = 0.5 V the analog top
+ran at 31.64 MHz with the comparator clock gated and at exactly 31.25 MHz
+with it running (scratch runs, 400 ns).
+
+Kick charge per input node, rising clock edge, fC, tt, 27 C (scratch runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - 0.2 V
+     - 0.5 V
+     - 0.7 V
+     - 0.8 V
+     - 1.0 V
+   * - no compensation
+     - 0.065
+     - 0.354
+     - 0.601
+     - 0.831
+     - 1.198
+   * - a 0.4 um nMOS capacitor on the clock
+     - -0.498
+     - -0.239
+     - -0.041
+     - 0.161
+     - 0.468
+   * - nMOS copies of the pairs clocked the other way
+     - -0.484
+     - -0.357
+     - -0.285
+     - -0.152
+     - 0.010
+   * - and pMOS copies, drains on the inverted clock
+     - -0.016
+     - -0.007
+     - -0.009
+     - 0.092
+     - 0.211
+   * - and pMOS copy drains that rise only through a conducting copy (kept)
+     - -0.015
+     - -0.008
+     - -0.009
+     - 0.025
+     - -0.007
+
+A MOS capacitor on a clock gives back mostly overlap charge, so it shifts
+the curve but does not cancel its slope. Copies of each preamp device,
+clocked the other way, see the opposite swing and channel state at every
+level and cancel it. What is left is the low node of a pair at opposite
+rails (0.4 to 0.6 fC), where the node is held by its stage. With the copies
+the pairs were narrowed to 0.6 um (nMOS) and 0.3 um (pMOS), since input
+load and power grow with the pair width.
+
+``signoff sim ... comparator`` with the copies: tt decides at 0.682 ns,
+slow at 1.621 ns, with no wrong decision and no output left high while
+cleared; power 139.7 uW at tt (124.2 uW before), 100.3 uW at slow; the
+common-mode kick through the bench's 3 kohm fell from 72 to 28 mV at tt.
+``signoff sim ... tune`` at tt: no locked point at 0 or 105 C (two each
+before); linearity 0.64% of span at 0 C and 1.56% at 105 C (1.36% and
+2.17% before); span 111.3 and 94.2 MHz (124.9 and 109.9 MHz before), since
+the copies double the gate load the ring sees.
+
+Tuning linearity in the ring assembly
+-------------------------------------
+
+Recorded attempts at tuning_linearity in the ring assembly at tt, each from
+``signoff sim ... tune --corner tt --at temp=...`` on a copy of the project
+with one change. Linearity in % of span, then span in MHz. The SNDR column
+is a scratch estimate, not the model: the measured curve (a quartic through
+the nine points) drives an ideal first-order modulator with the sinc²
+decimator, and the 32-word sine fit of bench/sine_tt.py reads its words.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - 0 C
+     - 27 C
+     - 105 C
+     - SNDR estimate at 27 C (dB)
+   * - before: inverter 1.3/0.65 um, no kickback copies
+     - 1.36, 124.9 (2 locked points)
+     -
+     - 2.17, 109.9 (2 locked points)
+     -
+   * - 1: kickback copies in the comparators
+     - 0.64, 111.3
+     - 0.75, 106.6
+     - 1.56, 94.2
+     - 42.8
+   * - 2: as 1, rppd 4.6 kohm (9 um) in place of 3.6 kohm
+     -
+     - 0.84, 101.5
+     - 1.26, 90.1
+     - 42.4
+   * - 3: as 1, gate nMOS 0.15/1.2 um in place of 0.15/0.8 um
+     -
+     - 0.66, 97.4
+     - 1.30, 84.7
+     - 50.3
+   * - 4: as 1, inverter 1.0/0.5 um (kept)
+     - 0.23, 103.3
+     - 0.36, 99.6
+     - 0.76, 87.9 (1 locked point)
+     - 55.1
+   * - 5: as 4, gate nMOS 0.15/1.2 um
+     -
+     - 0.14, 91.2
+     - 0.77, 79.6
+     - 61.0
+   * - 6: as 1, inverter 0.8/0.4 um
+     -
+     - 0.46, 91.8
+     - 0.30, 81.4
+     - 48.7
+
+A weaker inverter bends the top down, more at cold, so the bow that grows
+at hot is cancelled at one temperature only: attempt 4 meets the limit at
+0 and 27 C and misses it by 0.26% of span at 105 C, and attempt 6 meets it
+at 105 C with a concave curve at 27 C. More degeneration (attempt 2) made
+the curve more convex, as the rppd also slows the falling edge through the
+gate nMOS. Attempt 4 was kept for its span, which every other attempt
+lowers further. The limit stays missed at 105 C after these attempts, and
+the span misses 100 MHz at 105 C: both are listed as open, with the corner
+figures below.
+
+Tuning curve at the corners
+---------------------------
+
+``signoff sim ... tune`` on the kept circuit (attempt 4 above), each at one
+corner, and at the two supply crossings with ``--at vdd=...`` (outside CI).
+Lowest to highest frequency and span in MHz, linearity in % of span:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - lowest to highest (MHz)
+     - span (MHz)
+     - linearity (% of span)
+     - locked points
+     - note
+   * - tt, 1.2 V, 0 C
+     - 24.2-127.5
+     - 103.3
+     - 0.23
+     - 0
+     - on a copy of the project with this circuit, before the run-length change
+   * - tt, 1.2 V, 105 C
+     - 29.5-117.4
+     - 87.9
+     - 0.76
+     - 1
+     - as above
+   * - slow, 1.08 V, 0 C
+     - 18.8-96.2
+     - 77.4
+     - 1.10
+     - 0
+     - 
+   * - slow, 1.08 V, 105 C
+     - 23.2-91.5
+     - 68.3
+     - 0.44
+     - 0
+     - 
+   * - fast, 1.32 V, 0 C
+     - 31.2-155.8
+     - 124.7
+     - 1.24
+     - 0
+     - 
+   * - fast, 1.32 V, 105 C
+     - 36.6-140.4
+     - 103.8
+     - 1.00
+     - 0
+     - 
+   * - ss, 1.32 V, 0 C (crossing)
+     - 15.0-106.9
+     - 91.8
+     - 0.24
+     - 0
+     - below the 15.6 MHz at which an early read wraps
+   * - ss, 1.32 V, 105 C (crossing)
+     - 21.2-97.4
+     - 76.2
+     - 0.99
+     - 0
+     - before the run-length change
+   * - ff, 1.08 V, 0 C (crossing)
+     - 35.7-151.8
+     - 116.1
+     - 0.87
+     - 0
+     - 
+   * - ff, 1.08 V, 105 C (crossing)
+     - 38.3-139.2
+     - 100.9
+     - 0.23
+     - 0
+     - 
+
+The tt figures come from the runs of attempt 4; the slow, fast and crossing
+runs from ``signoff sim ... tune --corner slow`` (or fast), with
+``--at vdd=1.32`` and ``--at vdd=1.08`` for the crossings. Linearity meets
+the limit at four of the ten points, span at four. At ss and 1.32 V the
+bottom falls to 15.0 MHz: the drive is held to the pMOS threshold, so the
+current at vin = 0.5 V does not grow with the supply while the swing does.
+The top at fast and 0 C is 155.8 MHz, well inside the 218.75 MHz at which a
+late read wraps, so the spread has room to move up at slow.
+
+Failures met:
+
+* The tune bench's run length assumed at least 21 MHz at vin = 0.5 V; slow
+  at 0 C runs at 18.7 MHz there and left three whole periods where the
+  post script needs four, so the run gave no value. The run length now
+  follows a line from 15.6 MHz, the frequency below which an early read
+  wraps the phase (DR6).
+
+Whole-circuit CPU time
+----------------------
+
+Scratch runs of the whole circuit with the logic in d_cosim, tt, 27 C,
+vin = 0.5 V, 0.6 us, one thread, comparators without the kickback copies
+(the signoff header's options with one line changed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - time points (rejected)
+     - CPU (s)
+     - result against reltol 1e-4
+   * - reltol 1e-4, step limit 50 ps
+     - 46302 (11219)
+     - 472.9
+     -
+   * - reltol 1e-3, step limit 50 ps
+     - 22155 (2899)
+     - 226.0
+     - same sum of phase advance over the 80 clocks after release (713),
+       10 of 150 single-clock advances moved, power 0.23384 against
+       0.23383 mW
+   * - reltol 1e-3, no step limit
+     - 18159 (4340)
+     - 164.4
+     - sum 715 against 713 (0.28%), 30 of 150 advances moved: not taken
+   * - reltol 1e-3, step limit 50 ps, trtol 15
+     - 22155 (2899)
+     - 187.5
+     - the same time points as at trtol 7, so trtol is not what limits the step
+   * - reltol 1e-4 from the header, ``.options reltol=1e-3`` in the deck
+     - 22155 (2899)
+     - 227.6
+     - identical to the run above, so a deck's own option line wins
+
+The analog top alone took about 170 s for 0.8 us; the eight bridges to the
+logic, with no co-simulation, raised that to 290 to 330 s, from more time
+points near the comparator edges. The wakeup and sine_tt decks set reltol
+to 1e-3. The tune bench keeps 1e-4 and a 50 ps step limit, since a 100 ps
+limit read 0.25% of span off (above).
+
+Whole circuit
+-------------
+
+Whole-circuit runs of the kept circuit with the logic in d_cosim,
+``signoff sim ... wakeup`` at each corner, ``sine_tt`` at tt and
+``powerdown`` at fast (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - wake-up (ns)
+     - first word (% of full scale)
+     - settled advance (states a clock)
+     - power (mW)
+   * - tt, vin = 0.5 V
+     - 277.1
+     - 0.002
+     - 1.649
+     - 0.208
+   * - tt, vin = 0.9 V
+     - 281.1
+     - 0
+     - 8.000
+     - 0.251
+   * - slow, vin = 0.5 V
+     - 269.1
+     - 0.042
+     - 1.200
+     - 0.147
+   * - slow, vin = 0.9 V
+     - 281.1
+     - 0.002
+     - 6.164
+     - 0.169
+   * - fast, vin = 0.5 V
+     - 277.1
+     - 0.002
+     - 2.341
+     - 0.316
+   * - fast, vin = 0.9 V
+     - 285.1
+     - 0.006
+     - 8.993
+     - 0.372
+
+At tt and vin = 0.9 V the settled advance is exactly 8 states a clock: the
+ring, at 125.3 MHz there in the tune run at 27 C, is held at 125 MHz by
+what is left of the kickback. The -3 dBFS 500 kHz sine at tt gave 32 valid
+words with an amplitude of 8734 counts and an SNDR of 52.26 dB by a
+three-parameter sine fit, at 0.230 mW, in 76 CPU minutes. The scratch
+estimate from the tune curve at 27 C (attempt 4 above) was 55 dB. Power-down
+current at fast is 0.623 uA from a transient with enable low.
+
+Failures met:
+
+* The first sine runs, at reltol 1e-4 and at 1e-3, did not finish within
+  the bench's 60 minutes (earlier circuit). The deck now runs at 1e-3 and
+  sets 150 minutes.
+* The first wakeup run at vin = 0.9 V ran out of its 20 minutes; it sets
+  40 minutes.
+
+Measurement code
+----------------
+
+Failures met:
+
+* The FFT SNDR left out the noise in the bins it excludes around the tone
+  and at DC, and the sine fit divided the residual by N rather than N - 3,
+  so both read high on a short record (FL6). The excluded bins are now
+  counted at the mean noise density of the rest, and each fit divides by
+  its degrees of freedom. tests/test_measure.py averages known-SNR records
+  over 400 trials at 32, 128 and 256 words.
+* Several functions accepted a nan or a negative length and returned a
+  number (FL7). Every scalar argument is now checked and fails with the
+  module's own error.

@@ -2,6 +2,8 @@
 
 ikaringmod is a first-order VCO-based delta-sigma modulator for IHP SG13G2, meant as the on-die droop and telemetry converter of a processor. It turns a 0.5 to 0.9 V input into 16-bit words at 3.906 MS/s (250 MHz clock, decimation by 64) and is powered down between measurement windows. Its ring oscillator is tuned by a transmission gate in each stage's charging path, and a reset holds every stage at a known pattern before release, so the first decimated word after enable is already valid.
 
+The specification names StrongARM comparators; the comparators are double-tail latches with complementary preamps, since a StrongARM's nMOS pair cannot decide near the crossings at the slow corner. That change is open in `signoff/pending` until the plan is reviewed again.
+
 The analog part is hand-written SPICE on sg13_lv devices in `ip/`, the logic is synthesisable SystemVerilog in `rtl/`, the benches are plain ngspice decks in `bench/`, and the measurement code is Python in `python/ikaringmod/`.
 
 ```
@@ -10,19 +12,36 @@ The analog part is hand-written SPICE on sg13_lv devices in `ip/`, the logic is 
  vref -1k--+-[ complement generator ]-- vtp ---> [ ring, 4 stages, 8 phases ] -- phi0..phi7
                  ^ ibias                                 ^ run                       |
            [ bias reference ]                            |                           v
-                 ^ pwr_en                                |             [ 8 StrongARM comparators ] -- cmp[7:0]
- clk --100R-------------------------> [ clock buffer ] --------------------> ^                            |
-                                                                                                          v
+                 ^ pwr_en                                |             [ 8 double-tail comparators ] -- cmp[7:0]
+ clk --100R-------------------------> [ clock buffer ] --------------------> ^                              |
+                                                                                                            v
  en ------------------------------------------------> [ logic: sequencer, decoder, difference mod 16, sinc2 / 64 ] --> word[15:0], valid
 ```
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads; no layout is drawn yet, and the model is not built. Each comes from `signoff sim signoff/ikaringmod.toml BENCH --corner C` runs on this circuit (cg_loop and bias_startup at slow and fast on 2026-12-22, before the comparator and ring-inverter changes, which they do not include; the rest on 2026-12-23). Rows marked open are listed with their reasons in `signoff/pending`.
+
+| Row | Limit | Figure | Where | State |
+|---|---|---|---|---|
+| conversion_tt | at least 44 dB | 52.26 dB, 32 words | tt (whole circuit, logic in d_cosim) | met |
+| wake_up | at most 400 ns | 269.1 to 285.1 ns | every corner, vin = 0.5 and 0.9 V | met |
+| first_word | at most 1% of full scale | 0 to 0.042% | every corner, vin = 0.5 and 0.9 V | met |
+| analog_power | at most 0.8 mW | 0.251 mW | tt, vin = 0.9 V | met |
+| powerdown_current | at most 2 uA | 0.623 uA | fast, 105 C | met |
+| tuning_linearity | at most 0.5% of span | 0.23 to 1.24% | every corner, 0 and 105 C (ring assembly) | open |
+| ring_fmax | at most 225 MHz | 91.5 to 155.8 MHz | every corner, 0 and 105 C | met on the schematic |
+| ring_span | at least 100 MHz | 68.3 to 124.7 MHz | every corner, 0 and 105 C | open |
+| cg_phase_margin | at least 55 deg | 66.9 to 75.0 deg | every corner, vin = 0.5 and 0.9 V | met |
+| reference_startup | at most 5% | at most 4.3e-7% | every corner | met |
+| sndr, sndr_mismatch, model_agreement | | | model | not built, open |
+| logic_bench, logic_reset, flow rows | | | logic bench and flow | not built, open |
+
+The project's own rows: complement-generator DC loop gain 39.6 to 44.9 dB (at least 36 dB); comparator decision 0.434 to 1.621 ns after the clock edge (at most 1.8 ns), no wrong decision and no output left high while cleared at any corner, and 139.7 uW for eight comparators and the clock buffer at tt (at most 150 uW). The tuning curve at every corner and at the supply crossings is in the design notes, section 'Tuning curve at the corners'.
 
 ## Use
 
-Convert a -3 dBFS 500 kHz sine with the whole circuit on transistors at the typical corner, printing the decimated words and their SNDR (about CONVERT_MINUTES minutes of one core):
+Convert a -3 dBFS 500 kHz sine with the whole circuit on transistors at the typical corner, printing the decimated words and their SNDR (about 80 minutes of one core):
 
 ```
 make convert
@@ -38,4 +57,16 @@ The project needs `signoff`, the project's sign-off command, on the PATH, with n
 
 ## CPU time
 
-CPU_TABLE
+CPU time of one run of each bench, from `signoff sim` runs on 2026-12-23 with up to eight runs sharing eight cores, one thread each (schematic):
+
+| Bench | Runs in `signoff run` | CPU per run | Simulated |
+|---|---|---|---|
+| wakeup | 6 (three corners, vin = 0.5 and 0.9 V) | 11.6 to 13.1 min | 1.5 us, whole circuit, reltol 1e-3 |
+| sine_tt | 1 (tt) | 76 min | 9 us, whole circuit, reltol 1e-3 |
+| powerdown | 1 (fast) | 2.4 min | 0.3 us, whole circuit, enable low |
+| tune | 6 (three corners, 0 and 105 C) | 11 to 14 min | nine inputs of 0.11 to 0.5 us, ring assembly |
+| comparator | 3 | 1.8 min (tt) to 2.6 min (fast) | 248 decisions, eight comparators and the clock buffer |
+| cg_loop | 6 (three corners, vin = 0.5 and 0.9 V) | about 2 s | operating point and ac |
+| bias_startup | 3 | about 7 s | two supply ramps and a pwr_en step |
+
+A whole-circuit microsecond costs 8 to 9 CPU minutes at reltol 1e-3 (twice that at 1e-4), so sine_tt sets `minutes = 150` and wakeup `minutes = 40` (DR7). The whole of `.ci/run` on a clean clone took CI_WALL of wall time on eight cores.

@@ -39,6 +39,7 @@ test: logic
 # a -3 dBFS sine converted by the whole circuit at tt, printing its words and SNDR
 convert: logic
 	cd $(ROOT) && signoff sim signoff/ikaringmod.toml sine_tt --corner tt --out build/convert
+	@grep -E '^(words:|word_count|sndr_db)' $(ROOT)/build/convert/spec/sine_tt/tt/post.log
 
 # one ring half stage's charging current at the corner crossings
 stage-sweep:

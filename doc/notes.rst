@@ -537,9 +537,8 @@ figures below.
 Tuning curve at the corners
 ---------------------------
 
-``signoff sim ... tune`` on the kept circuit (attempt 4 above), each at one
-corner, and at the two supply crossings with ``--at vdd=...`` (outside CI).
-Lowest to highest frequency and span in MHz, linearity in % of span:
+The tune bench on the kept circuit (attempt 4 above) at each corner and
+at the two supply crossings (outside CI). Lowest to highest frequency and span in MHz, linearity in % of span:
 
 .. list-table::
    :header-rows: 1
@@ -551,17 +550,17 @@ Lowest to highest frequency and span in MHz, linearity in % of span:
      - locked points
      - note
    * - tt, 1.2 V, 0 C
-     - 24.2-127.5
-     - 103.3
-     - 0.23
+     - 24.2-127.6
+     - 103.4
+     - 0.25
      - 0
-     - on a copy of the project with this circuit, before the run-length change
+     - 
    * - tt, 1.2 V, 105 C
      - 29.5-117.4
      - 87.9
-     - 0.76
+     - 0.78
      - 1
-     - as above
+     - 
    * - slow, 1.08 V, 0 C
      - 18.8-96.2
      - 77.4
@@ -571,19 +570,19 @@ Lowest to highest frequency and span in MHz, linearity in % of span:
    * - slow, 1.08 V, 105 C
      - 23.2-91.5
      - 68.3
-     - 0.44
+     - 0.42
      - 0
      - 
    * - fast, 1.32 V, 0 C
-     - 31.2-155.8
-     - 124.7
-     - 1.24
+     - 31.2-156.0
+     - 124.8
+     - 1.30
      - 0
      - 
    * - fast, 1.32 V, 105 C
      - 36.6-140.4
      - 103.8
-     - 1.00
+     - 1.02
      - 0
      - 
    * - ss, 1.32 V, 0 C (crossing)
@@ -611,13 +610,15 @@ Lowest to highest frequency and span in MHz, linearity in % of span:
      - 0
      - 
 
-The tt figures come from the runs of attempt 4; the slow, fast and crossing
-runs from ``signoff sim ... tune --corner slow`` (or fast), with
-``--at vdd=1.32`` and ``--at vdd=1.08`` for the crossings. Linearity meets
-the limit at four of the ten points, span at four. At ss and 1.32 V the
+The six corner points are from ``signoff run`` in ``.ci/run`` on a clean
+clone of commit 881b558, 2026-12-23; the crossings from ``signoff sim ...
+tune --corner slow`` (or fast) with ``--at vdd=1.32`` and ``--at vdd=1.08``.
+The runs of attempt 4 and the first corner runs, before the run-length
+change, read 0.01 to 0.05% of span apart, from fewer periods. Linearity
+meets the limit at four of the ten points, span at five. At ss and 1.32 V the
 bottom falls to 15.0 MHz: the drive is held to the pMOS threshold, so the
 current at vin = 0.5 V does not grow with the supply while the swing does.
-The top at fast and 0 C is 155.8 MHz, well inside the 218.75 MHz at which a
+The top at fast and 0 C is 156.0 MHz, well inside the 218.75 MHz at which a
 late read wraps, so the spread has room to move up at slow.
 
 Failures met:

@@ -20,7 +20,7 @@ The analog part is hand-written SPICE on sg13_lv devices in `ip/`, the logic is 
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads; no layout is drawn yet, and the model is not built. Each comes from `signoff sim signoff/ikaringmod.toml BENCH --corner C` runs on this circuit (cg_loop and bias_startup at slow and fast on 2026-12-22, before the comparator and ring-inverter changes, which they do not include; the rest on 2026-12-23). Rows marked open are listed with their reasons in `signoff/pending`.
+Every figure below is from the schematic with estimated wire loads; no layout is drawn yet, and the model is not built. Each comes from `signoff run signoff/ikaringmod.toml` in `.ci/run` on a clean clone of commit 881b558 on 2026-12-23 (verdict SIGNOFF OPEN), whose circuit is this commit's. Rows marked open are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Figure | Where | State |
 |---|---|---|---|---|
@@ -29,9 +29,9 @@ Every figure below is from the schematic with estimated wire loads; no layout is
 | first_word | at most 1% of full scale | 0 to 0.042% | every corner, vin = 0.5 and 0.9 V | met |
 | analog_power | at most 0.8 mW | 0.251 mW | tt, vin = 0.9 V | met |
 | powerdown_current | at most 2 uA | 0.623 uA | fast, 105 C | met |
-| tuning_linearity | at most 0.5% of span | 0.23 to 1.24% | every corner, 0 and 105 C (ring assembly) | open |
-| ring_fmax | at most 225 MHz | 91.5 to 155.8 MHz | every corner, 0 and 105 C | met on the schematic |
-| ring_span | at least 100 MHz | 68.3 to 124.7 MHz | every corner, 0 and 105 C | open |
+| tuning_linearity | at most 0.5% of span | 0.25 to 1.30% | every corner, 0 and 105 C (ring assembly) | open |
+| ring_fmax | at most 225 MHz | 91.5 to 156.0 MHz | every corner, 0 and 105 C | met on the schematic |
+| ring_span | at least 100 MHz | 68.3 to 124.8 MHz | every corner, 0 and 105 C | open |
 | cg_phase_margin | at least 55 deg | 66.9 to 75.0 deg | every corner, vin = 0.5 and 0.9 V | met |
 | reference_startup | at most 5% | at most 4.3e-7% | every corner | met |
 | sndr, sndr_mismatch, model_agreement | | | model | not built, open |
@@ -69,4 +69,4 @@ CPU time of one run of each bench, from `signoff sim` runs on 2026-12-23 with up
 | cg_loop | 6 (three corners, vin = 0.5 and 0.9 V) | about 2 s | operating point and ac |
 | bias_startup | 3 | about 7 s | two supply ramps and a pwr_en step |
 
-A whole-circuit microsecond costs 8 to 9 CPU minutes at reltol 1e-3 (twice that at 1e-4), so sine_tt sets `minutes = 150` and wakeup `minutes = 40` (DR7). The whole of `.ci/run` on a clean clone took CI_WALL of wall time on eight cores.
+A whole-circuit microsecond costs 8 to 9 CPU minutes at reltol 1e-3 (twice that at 1e-4), so sine_tt sets `minutes = 150` and wakeup `minutes = 40` (DR7). The whole of `.ci/run` on a clean clone of commit 881b558 took 72 minutes of wall time and 222 CPU minutes on eight cores, with an empty HOME; sine_tt alone sets the wall time.

@@ -624,7 +624,7 @@ late read wraps, so the spread has room to move up at slow.
 Failures met:
 
 * The tune bench's run length assumed at least 21 MHz at vin = 0.5 V; slow
-  at 0 C runs at 18.7 MHz there and left three whole periods where the
+  at 0 C runs at 18.8 MHz there and left three whole periods where the
   post script needs four, so the run gave no value. The run length now
   follows a line from 15.6 MHz, the frequency below which an early read
   wraps the phase (DR6).

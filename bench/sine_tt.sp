@@ -9,10 +9,8 @@ ikaringmod sine conversion, whole circuit with the logic in d_cosim
 .model ikaringmod_logic d_cosim simulation="ivlng" delay=20p
 + sim_args=["$ROOT/build/logic/ikaringmod_logic.vvp"]
 
-* reltol 1e-3 for the whole circuit: in a 0.6 us run at tt and vin = 0.5 V,
-* 10 of 150 single-clock advances differed from a run at 1e-4 but their sum
-* over the 80 clocks after release did not, and the power was 0.004% apart,
-* in half the CPU time (scratch runs, Design notes, "Whole-circuit CPU time")
+* reltol 1e-3: the same summed phase advance as 1e-4 in half the CPU time
+* (Design notes, "Whole-circuit CPU time")
 .options reltol=1e-3
 
 * supplies

@@ -32,8 +32,8 @@ set wr_vecnames
 * complement generator. vtp still moves while the ring starts, so 30 ns
 * pass before the periods are counted, and then there is time for six
 * periods at 85% of a line from 15.6 MHz at 0.5 V, below which an early
-* read wraps the phase, rising by 210 MHz/V. Slow at 0 C runs at 18.8 MHz
-* at 0.5 V, which an earlier line from 25 MHz left with three periods.
+* read wraps the phase, rising by 210 MHz/V (slow at 0 C runs at 18.8 MHz
+* at 0.5 V).
 let vins = vector(9) * 0.05 + 0.5
 let lowest = 0.85 * (15.6e6 + 210e6 * (vins - 0.5))
 let stops = 42n + 6 / lowest

@@ -407,9 +407,8 @@ plus a small offset. Each ring phase carries four pins, so the kick is 1.4
 to 2.4 fC a clock at the crossing levels, 50 to 100 mV on a node of some
 25 fF. Eight identical phases 45 degrees apart make its net effect repeat
 every 45 degrees of ring phase, so the ring locks wherever 250 MHz times
-p/8 lies within its lock range. At tt, 0 C and vin = 0.5 V the analog top
-ran at 31.64 MHz with the comparator clock gated and at exactly 31.25 MHz
-with it running (scratch runs, 400 ns).
+p/8 lies within its lock range, as the 31.25 MHz lock at tt, 0 C and
+vin = 0.5 V in the section above shows.
 
 Kick charge per input node, rising clock edge, fC, tt, 27 C (scratch runs):
 

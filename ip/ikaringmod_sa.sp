@@ -7,7 +7,7 @@ xcp clk_b clk_sa vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28
 xcn clk_b clk_sa vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * nMOS preamp
-* 0.6 um pairs: with their dummies below, the input load and the power
+* 0.6 um pairs: with their kickback copies below, the input load and the power
 * grow with the pair width, and 0.6 um still decides in time at slow
 xnt tail_n clk_sa vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xn1p fall_p inp1 tail_n vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
@@ -32,7 +32,7 @@ xprn rise_n clk_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.
 xjp fall_p rise_n vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xjn fall_n rise_p vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 
-* kickback dummies
+* kickback copies
 * Each input also drives a copy of its preamp device clocked the other way.
 * The pairs take channel and overlap charge from the inputs when they fire
 * and the copies give back the same charge at the same edge, so the ring

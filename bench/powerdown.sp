@@ -30,7 +30,7 @@ xchip vdd vddd 0 vin vref clk en rst_n
 
 .control
 save vdda#branch pwr_en run clk_en
-tran 0.25n 300n 0 50p
+tran 0.25n 300n 0 100p
 
 * Idle current is taken from the transient, since a failed operating
 * point would quietly start it from a transient one.

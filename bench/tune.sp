@@ -4,6 +4,10 @@ ikaringmod tuning curve of the ring assembly at nine DC inputs
 
 .param vdd=1.2
 
+* reltol 1e-3 and trapezoidal: frequencies within 0.09% of span of reltol 1e-4
+* and gear in 62% of the CPU time; a 100 ps step limit moved the top by 0.26%
+.options reltol=1e-3 method=trap
+
 * supplies and controls
 vdda vdd 0 {vdd}
 vpwr_en pwr_en 0 {vdd}

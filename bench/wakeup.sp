@@ -8,9 +8,9 @@ ikaringmod wake-up, whole circuit with the logic in d_cosim
 .model ikaringmod_logic d_cosim simulation="ivlng" delay=20p
 + sim_args=["$ROOT/build/logic/ikaringmod_logic.vvp"]
 
-* reltol 1e-3: the same summed phase advance as 1e-4 in half the CPU time
-* (Design notes, "Whole-circuit CPU time")
-.options reltol=1e-3
+* reltol 1e-3, trapezoidal, 100 ps steps: the same summed phase advance as
+* reltol 1e-4, gear and 50 ps in 37% of the CPU time (design notes, "Bench CPU time")
+.options reltol=1e-3 method=trap
 
 * supplies
 vdda vdd 0 {vdd}
@@ -37,7 +37,7 @@ save clk_src en valid run advance3 advance2 advance1 advance0
 + word15 word14 word13 word12 word11 word10 word9 word8
 + word7 word6 word5 word4 word3 word2 word1 word0
 + cmpb0 cmpb1 cmpb2 cmpb3 cmpb4 cmpb5 cmpb6 cmpb7 vdda#branch
-tran 0.25n 1.5u 0 50p
+tran 0.25n 1.5u 0 100p
 
 * converting, after the first word
 meas tran idd avg vdda#branch from=0.6u to=1.5u

@@ -668,8 +668,70 @@ vin = 0.5 V, 0.6 us, one thread, comparators without the kickback copies
 The analog top alone took about 170 s for 0.8 us; the eight bridges to the
 logic, with no co-simulation, raised that to 290 to 330 s, from more time
 points near the comparator edges. The wakeup and sine_tt decks set reltol
-to 1e-3. The tune bench keeps 1e-4 and a 50 ps step limit, since a 100 ps
-limit read 0.25% of span off (above).
+to 1e-3. The tune bench kept 1e-4 and a 50 ps step limit, since a 100 ps
+limit read 0.25% of span off (above). The next section changes both.
+
+Bench CPU time
+--------------
+
+The machines' nominal size is 2 cores, so CI's total CPU time binds. We
+timed one wakeup run (tt, vin = 0.5 V, 1.5 us, ring running from 266 ns) and
+one tune run (tt, 0 and 105 C) with each integration setting, all from
+``signoff sim`` on frozen copies of the circuit of commit 9cc9fed, one
+thread each with eight runs sharing eight cores. CPU is the run's wall time
+on its own core (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - wakeup CPU (s)
+     - wakeup figures
+     - tune CPU a run (s)
+     - tune figures against reltol 1e-4, gear, 50 ps
+   * - reltol 1e-3, gear, 50 ps (wakeup as before); tune at reltol 1e-4
+     - 629
+     - 277.1 ns, settled 1.6488, first word 6754
+     - 757
+     - 24.21 to 127.57 MHz and 0.248% at 0 C, 29.49 to 117.35 MHz and 0.783% at 105 C
+   * - reltol 1e-3, trapezoidal, 50 ps
+     - 571
+     - the same wake-up, settled advance and first word, 8 of 375
+       single-clock advances moved, same sum
+     - 466
+     - largest shift 0.082 MHz (0.08% of span), linearity 0.232% and 0.774%
+   * - reltol 1e-3, gear, 100 ps
+     - 563
+     - settled 1.6501, sum one state higher, 75 advances moved
+     - 415
+     - top 0.27 MHz high at 0 C (0.26% of span): not taken
+   * - reltol 1e-3, trapezoidal, 100 ps
+     - 470
+     - settled 1.6494, same sum, 34 advances moved
+     -
+     -
+   * - reltol 1e-3, gear, 50 ps (tune only)
+     -
+     -
+     - 508
+     - largest shift 0.073 MHz, linearity 0.245% and 0.784%
+
+The whole-circuit decks now run at reltol 1e-3 with trapezoidal integration
+and a 100 ps step limit (25% less CPU). The rows they hold are a wake-up
+time, a first word within 1% of full scale, power and SNDR, which a 0.2%
+shift of the ring frequency does not move. The same setting at slow
+(vin = 0.9 V) and fast (vin = 0.5 V) ran without a time-step failure in
+438 and 433 s, with wake-up 281.1 and 277.1 ns and first word 0.01% and
+0.004%. The powerdown deck keeps the header's reltol with a 100 ps step
+limit (0.6237 against 0.623 uA at fast, 94 s against 2.4 min). The tune
+bench runs at reltol 1e-3 with trapezoidal integration and keeps its 50 ps
+limit (38% less CPU), since its frequencies feed the linearity row.
+
+This is far from the 2 CPU minutes a converting microsecond that the
+budget asks for: the wakeup run still costs about 7 CPU minutes a simulated
+microsecond. The next cuts are the comparators' device count (464 of about
+595 devices), the bridges' extra time points near the comparator edges, and
+the tune bench's run length, none of them made yet.
 
 Whole circuit
 -------------

@@ -15,7 +15,7 @@ LOGIC_RTL := $(addprefix $(ROOT)/rtl/, \
 	ikaringmod_logic.sv \
 	ikaringmod_logic_cosim.sv)
 
-.PHONY: all logic clean-logic test convert stage-sweep
+.PHONY: all logic clean-logic test convert stage-sweep map
 
 all: logic
 
@@ -44,3 +44,16 @@ convert: logic
 # one ring half stage's charging current at the corner crossings
 stage-sweep:
 	cd $(ROOT) && $(PYTHON) bench/stage_sweep.py
+
+# ring frequency on a vin by vtp grid at the slow and fast points, and the
+# tuning laws fitted to it (about 5 CPU hours with nine input columns)
+MAP_CONFIG ?= signoff/ikaringmod.toml
+MAP_OUT    ?= runs/map/present
+MAP_VINS   ?= 0.5,0.55,0.6,0.65,0.7,0.75,0.8,0.85,0.9
+MAP_JOBS   ?= 4
+
+map:
+	cd $(ROOT) && signoff sim $(MAP_CONFIG) map --corner slow,fast --at temp=0,105 --at vin=$(MAP_VINS) \
+		-j $(MAP_JOBS) --out $(MAP_OUT)
+	cd $(ROOT) && PYTHONPATH=python $(PYTHON) -m ikaringmod.ring_map $(MAP_OUT) > $(MAP_OUT)/fit.txt
+	cat $(ROOT)/$(MAP_OUT)/fit.txt

@@ -20,28 +20,28 @@ The analog part is hand-written SPICE on sg13_lv devices in `ip/`, the logic is 
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads; no layout is drawn yet, and the model is not built. Each comes from `signoff run signoff/ikaringmod.toml` in `.ci/run` on a clean clone of commit 881b558 on 2026-12-23 (verdict SIGNOFF OPEN), whose circuit is this commit's. Rows marked open are listed with their reasons in `signoff/pending`.
+Every figure below is from the schematic with estimated wire loads; no layout is drawn yet, and the model is not built. Each comes from `signoff run signoff/ikaringmod.toml` in `.ci/run` on a clean clone of commit 1a4df79 on 2026-12-23 (verdict SIGNOFF OPEN), whose circuit and benches are this commit's. Rows marked open are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Figure | Where | State |
 |---|---|---|---|---|
-| conversion_tt | at least 44 dB | 52.26 dB, 32 words | tt (whole circuit, logic in d_cosim) | met |
+| conversion_tt | at least 44 dB | 53.92 dB, 32 words | tt (whole circuit, logic in d_cosim) | met |
 | wake_up | at most 400 ns | 269.1 to 285.1 ns | every corner, vin = 0.5 and 0.9 V | met |
-| first_word | at most 1% of full scale | 0 to 0.042% | every corner, vin = 0.5 and 0.9 V | met |
-| analog_power | at most 0.8 mW | 0.251 mW | tt, vin = 0.9 V | met |
+| first_word | at most 1% of full scale | 0 to 0.010% | every corner, vin = 0.5 and 0.9 V | met |
+| analog_power | at most 0.8 mW | 0.252 mW | tt, vin = 0.9 V | met |
 | powerdown_current | at most 2 uA | 0.623 uA | fast, 105 C | met |
-| tuning_linearity | at most 0.5% of span | 0.25 to 1.30% | every corner, 0 and 105 C (ring assembly) | open |
+| tuning_linearity | at most 0.5% of span | 0.23 to 1.28% | every corner, 0 and 105 C (ring assembly) | open |
 | ring_fmax | at most 225 MHz | 91.5 to 156.0 MHz | every corner, 0 and 105 C | met on the schematic |
 | ring_span | at least 100 MHz | 68.3 to 124.8 MHz | every corner, 0 and 105 C | open |
-| cg_phase_margin | at least 55 deg | 66.9 to 75.0 deg | every corner, vin = 0.5 and 0.9 V | met |
+| cg_phase_margin | at least 55 deg | 66.5 to 75.9 deg | every corner, vin = 0.5 and 0.9 V, 0 and 105 C | met |
 | reference_startup | at most 5% | at most 4.3e-7% | every corner | met |
 | sndr, sndr_mismatch, model_agreement | | | model | not built, open |
 | logic_bench, logic_reset, flow rows | | | logic bench and flow | not built, open |
 
-The project's own rows: complement-generator DC loop gain 39.6 to 44.9 dB (at least 36 dB); comparator decision 0.434 to 1.621 ns after the clock edge (at most 1.8 ns), no wrong decision and no output left high while cleared at any corner, and 139.7 uW for eight comparators and the clock buffer at tt (at most 150 uW). The tuning curve at every corner and at the supply crossings is in the design notes, section 'Tuning curve at the corners'.
+The project's own rows: complement-generator DC loop gain 37.5 to 46.1 dB (at least 36 dB); comparator decision 0.434 to 1.621 ns after the clock edge (at most 1.8 ns), no wrong decision and no output left high while cleared at any corner, and 139.7 uW for eight comparators and the clock buffer at tt (at most 150 uW). The tuning curve at every corner and at the supply crossings is in the design notes, section 'Tuning curve at the corners'.
 
 ## Use
 
-Convert a -3 dBFS 500 kHz sine with the whole circuit on transistors at the typical corner, printing the decimated words and their SNDR (about 80 minutes of one core):
+Convert a -3 dBFS 500 kHz sine with the whole circuit on transistors at the typical corner, printing the decimated words and their SNDR (about 50 minutes of one core):
 
 ```
 make convert
@@ -57,16 +57,16 @@ The project needs `signoff`, the project's sign-off command, on the PATH, with n
 
 ## CPU time
 
-CPU time of one run of each bench, from `signoff sim` runs on 2026-12-23 with up to eight runs sharing eight cores, one thread each (schematic):
+CPU time of one run of each bench in `.ci/run` on a clean clone of commit 1a4df79 on 2026-12-23 (schematic), one thread each, up to eight runs sharing eight cores, so the times of the first 15 minutes include some sharing:
 
 | Bench | Runs in `signoff run` | CPU per run | Simulated |
 |---|---|---|---|
-| wakeup | 6 (three corners, vin = 0.5 and 0.9 V) | 11.6 to 13.1 min | 1.5 us, whole circuit, reltol 1e-3 |
-| sine_tt | 1 (tt) | 76 min | 9 us, whole circuit, reltol 1e-3 |
-| powerdown | 1 (fast) | 2.4 min | 0.3 us, whole circuit, enable low |
-| tune | 6 (three corners, 0 and 105 C) | 11 to 14 min | nine inputs of 0.11 to 0.5 us, ring assembly |
-| comparator | 3 | 1.8 min (tt) to 2.6 min (fast) | 248 decisions, eight comparators and the clock buffer |
-| cg_loop | 6 (three corners, vin = 0.5 and 0.9 V) | about 2 s | operating point and ac |
+| wakeup | 6 (three corners, vin = 0.5 and 0.9 V) | 7.9 to 10.4 min | 1.5 us, whole circuit, reltol 1e-3, trapezoidal, 100 ps steps |
+| sine_tt | 1 (tt) | 51 min | 9 us, whole circuit, same settings |
+| powerdown | 1 (fast) | 1.8 min | 0.3 us, whole circuit, enable low |
+| tune | 6 (three corners, 0 and 105 C) | 7.9 to 9.7 min | nine inputs of 0.11 to 0.5 us, ring assembly, reltol 1e-3, trapezoidal |
+| comparator | 3 | 2.2 to 2.8 min | 248 decisions, eight comparators and the clock buffer |
+| cg_loop | 12 (three corners, vin = 0.5 and 0.9 V, 0 and 105 C) | about 2 s | operating point and ac |
 | bias_startup | 3 | about 7 s | two supply ramps and a pwr_en step |
 
-A whole-circuit microsecond costs 8 to 9 CPU minutes at reltol 1e-3 (twice that at 1e-4), so sine_tt sets `minutes = 150` and wakeup `minutes = 40` (DR7). The whole of `.ci/run` on a clean clone of commit 881b558 took 72 minutes of wall time and 222 CPU minutes on eight cores, with an empty HOME; sine_tt alone sets the wall time.
+The whole of `.ci/run` took 51 minutes of wall time and 155 CPU minutes on eight cores, with an empty HOME, against 72 minutes and 222 CPU minutes for the first cut. The budget at this stage is 90 CPU minutes and 40 minutes of wall time, so the CPU budget is still open (design notes, section 'Bench CPU time'); sine_tt alone sets the wall time.

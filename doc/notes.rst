@@ -809,3 +809,115 @@ Failures met:
 * Several functions accepted a nan or a negative length and returned a
   number (FL7). Every scalar argument is now checked and fails with the
   module's own error.
+
+Ring tuning map
+---------------
+
+The map bench runs the ring assembly with vtp from an ideal DC source on a
+grid of input and vtp, so that any tuning law vtp(vin) can be judged on the
+map without more runs. The assembly is the one of the analog top: the ring,
+the eight clocked comparators, the clock buffer, the 1 pF input bypass and
+the estimated wire loads, with vin through 1 kohm and the clock through
+100 ohm from real edges. The bias cell and the complement generator sit in
+the same deck on the same vin node, driving only their own output
+(``vtp_cg``), so their operating point is read at each input and their load
+on vin is as in the product.
+
+Bench
+~~~~~
+
+``bench/map.sp`` takes one input as a deck parameter (``vin``) and steps
+vtp upward from ``vtp_low`` (0.15 V) in 50 mV steps up to vdd less 0.25 V.
+Each vtp starts from its own operating point with the ring in reset, as in
+the tune bench. A run must hold five rising edges of phi0 after release
+(one of start-up, then three whole periods), so the run length of each
+point is sized from the frequency of the point before it, and doubled when
+it falls short. The column ends with the first run at full length (280 ns)
+below about 22 MHz. The deck counts edges on the samples, taking the fewer
+of the rises through half the supply and the falls through 30% of it,
+because kickback dips on the slow edges cross a single level twice.
+
+``bench/map.py`` measures each point with ``tuning.whole_periods`` (one
+edge skipped, at least three periods), prints the column as a table with
+the CPU time of each point, and writes ``map.csv`` in the run folder. A
+column ends at the first point that does not hold three periods: ``below``
+when that run was at full length, ``short`` otherwise (a run sized from a
+misled edge count, which says nothing about the range).
+
+The bench is the row-less ``[[bench]] map`` in ``signoff/ikaringmod.toml``,
+so ``signoff run`` leaves it out. ``make map`` runs it at the four slow and
+fast points, each input its own run (``--corner slow,fast --at temp=0,105
+--at vin=...``), and then the fit:
+
+.. code-block:: sh
+
+   make map                                  # nine columns, 0.5 to 0.9 V
+   make map MAP_VINS=0.5,0.6,0.7,0.8,0.9     # five columns, as run here
+   make map MAP_CONFIG=runs/NAME/scratch.toml MAP_OUT=runs/NAME/map   # a candidate ring
+
+Fit
+~~~
+
+``python/ikaringmod/ring_map.py`` reads the ``map.csv`` files, groups them
+by corner point, and interpolates the frequency along vtp in each column
+with a monotonic cubic (PCHIP). A column whose frequency does not fall as
+vtp rises is an error. It then judges every affine law vtp = a - k vin
+(k in steps of 0.005, a in steps of 1 mV) that stays within the measured
+columns, at or above the vtp floor (0.15 V at 0 C, 0.18 V at 105 C), with
+fmin at least 20 MHz and fmax at most 200 MHz. At each point it reports the
+widest span at 0.5% of span and the best linearity at 100 MHz of span or
+more. Linearity is the largest deviation from the least-squares line over
+the input columns, in % of span; the chosen laws are measured again with
+``tuning.linearity``. Over several points it searches the common law
+
+   vtp = vdd - s Vrep - delta - k0 (1 + tc T) (vin - 0.5 V)
+
+over s (0.6 to 1.6), delta, k0 (0.4 to 2.0) and tc (within +-3000 ppm/K),
+with Vrep = vdd - v(replica) of the complement generator at that point.
+The screen passes a law that is within 0.5% and 200 MHz at every point and
+gives at least 110 MHz of span at both slow points. Failing that, the fit
+gives the law with the widest smallest span at 0.5% and the law with the
+best worst linearity at 110 and at 100 MHz of slow span.
+
+Present ring, schematic
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Mapped at the four slow and fast points with five input columns (0.5 to
+0.9 V), 20 runs of ``signoff sim signoff/ikaringmod.toml map`` one column
+each (runs/map/present/, fit in runs/map/present/fit.txt). Floor 0.15 V at
+0 C and 0.18 V at 105 C:
+
+| Point | widest span at 0.5% | best linearity at 100 MHz | design review |
+|---|---|---|---|
+| slow 0 C | 70.5 MHz | no 100 MHz span (at most 75) | 64.9 MHz / at most 72 |
+| slow 105 C | 76.1 MHz | no 100 MHz span (at most 76) | 78.1 MHz / at most 78 |
+| fast 0 C | 139.1 MHz | 0.41% | none / 0.54% |
+| fast 105 C | 48.8 MHz | 0.75% | none / 0.93% |
+
+With the review's floor of 0.18 V at slow 0 C: 70.5 MHz and at most 71 MHz.
+The map reproduces CI's tune figures at the complement generator's own vtp:
+36.4 and 140.3 MHz at fast 105 C (CI 36.6 and 140.4), 96.1 MHz at slow 0 C
+and 0.9 V (CI 96.2). The conclusion of the review stands: no law gives
+100 MHz of span at slow, and fast at 105 C stays above 0.5% at 100 MHz.
+The widest-span figures differ from the review's by up to 5.6 MHz; with
+50 mV vtp steps a leave-one-out check at 100 mV gaps gives 0.15 MHz median
+and up to 0.96 MHz of interpolation error, so the 0.5% figures carry about
+0.1% of span of interpolation uncertainty.
+
+CPU: 12 to 100 s a grid point (about 25 s median, most at the bottom of the
+range), 270 to 500 s a column, about 120 CPU minutes for the four points.
+
+Failures met: trapezoidal integration stopped with "timestep too small" at
+fast 105 C, vin 0.6 V, vtp 0.75 V and at fast 0 C, vin 0.6 V, vtp 0.4 V;
+both columns were rerun on a grid offset by 25 mV (vtp_low 0.175 V), the
+failed runs are kept in runs/map/failed/. The deck's edge count was first
+misled by kickback dips, which ended columns early or made runs too short;
+the count now takes the fewer of two level crossings and wants six edges,
+and map.py leaves a too-short point out ("short") instead of ending the
+column. Columns launched before these changes have gaps at the bottom
+(posts were rerun by hand with the final map.py).
+
+Not done: the common-law fit stops with "leaves the map" (a grid law at the
+edge of a column is looked up to the nearest k but measured exactly), the
+ring candidate (runs/map/candidate/, falling-edge path w=0.3u l=0.5u, half
+gate rppd, scratch config ready) was not mapped, nine columns were not run.

@@ -1,0 +1,178 @@
+import numpy as np
+import pytest
+
+from ikaringmod import ring_map
+
+VINS = [0.5, 0.6, 0.7, 0.8, 0.9]
+VTPS = np.round(np.arange(0.10, 1.0001, 0.01), 4)
+A0, K0 = 0.95, 0.8
+
+
+def straight(vin, vtp):
+    # linear in vin only along vtp = A0 - K0 vin; the quadratic term bends every other law
+    offset = A0 - K0 * vin - vtp
+    return 30e6 + 250e6 * (vin - 0.5) + 300e6 * offset + 100e6 * offset ** 2
+
+
+def bowed(vin, vtp):
+    return straight(vin, vtp) + 400e6 * (vin - 0.7) ** 2
+
+
+def write_map(folder, function, corner="slow", vdd=1.08, temp=0.0, vrep=0.5, vins=VINS, stop=None):
+    paths = []
+    for vin in vins:
+        samples = []
+        for vtp in VTPS:
+            frequency = function(vin, vtp)
+            if frequency < 17e6:
+                samples.append(ring_map.Sample(vin, float(vtp), None))
+                break
+            samples.append(ring_map.Sample(vin, float(vtp), float(frequency)))
+        operating = ring_map.OperatingPoint(vin, vin - 0.008, 0.3, vrep, vrep - 0.004)
+        path = folder / f"{corner}_{temp:g}_{vin:g}.csv"
+        ring_map.write_column(path, corner, vdd, temp, operating, samples[:stop])
+        paths.append(path)
+    return paths
+
+
+def test_straight_map_gives_zero_and_the_built_in_law(tmp_path):
+    found = ring_map.read_map(write_map(tmp_path, straight))
+    built = ring_map.law(found, A0, K0)
+    assert built.line.deviation_pct < 1e-3
+    assert built.line.span == pytest.approx(100e6, rel=1e-6)
+
+    fit = ring_map.fit_point(ring_map.tabulate(found))
+    assert fit.straightest.line.deviation_pct < 0.01
+    assert fit.straightest.k == pytest.approx(K0, abs=0.006)
+    assert fit.straightest.line.span >= 100e6
+
+
+def test_bowed_map_gives_its_bow(tmp_path):
+    found = ring_map.read_map(write_map(tmp_path, bowed))
+    # (vin - 0.7)^2 over five inputs sits 0.02 V^2 off its mean at the ends and the middle
+    expected = 100 * 400e6 * 0.02 / 100e6
+    assert ring_map.law(found, A0, K0).line.deviation_pct == pytest.approx(expected, rel=1e-3)
+
+    fit = ring_map.fit_point(ring_map.tabulate(found))
+    assert fit.straightest.line.deviation_pct < expected
+    assert fit.straightest.line.deviation_pct > 0.5 * expected
+    assert fit.widest is None or fit.widest.line.deviation_pct <= 0.5
+
+
+def test_floor_and_top_bound_the_laws(tmp_path):
+    hot = ring_map.read_map(write_map(tmp_path, straight, temp=105.0))
+    fit = ring_map.fit_point(ring_map.tabulate(hot))
+    for found in (fit.widest, fit.straightest):
+        assert found.vtp.min() >= ring_map.vtp_floor(105.0) - 1e-9
+        assert found.line.fmax <= 200e6
+        assert found.line.fmin >= 20e6
+    assert ring_map.vtp_floor(0.0) == pytest.approx(0.15)
+    assert ring_map.vtp_floor(105.0) == pytest.approx(0.18)
+
+
+POINTS = [("slow", 1.08, 0.0, 0.45), ("slow", 1.08, 105.0, 0.40), ("fast", 1.32, 0.0, 0.50), ("fast", 1.32, 105.0, 0.42)]
+
+
+def widening(vin, vtp, k=K0):
+    # straight along every law of slope k, with a span that grows with the offset
+    offset = A0 - k * vin - vtp
+    return 30e6 + 250e6 * (vin - 0.5) * (1 + offset) + 300e6 * offset + 100e6 * offset ** 2
+
+
+def point_maps(folder, tc=0.0, all_slow=False):
+    # the same ring at each point, shifted in vtp by vdd less the replica voltage
+    tables = []
+    for index, (corner, vdd, temp, vrep) in enumerate(POINTS):
+        corner = "slow" if all_slow else corner
+        shift = (vdd - vrep) - (POINTS[0][1] - POINTS[0][3])
+        k = K0 * (1 + tc * temp)
+        here = folder / str(index)
+        here.mkdir()
+        found = ring_map.read_map(write_map(here, lambda vin, vtp: widening(vin, vtp - shift, k),
+                                            corner=corner, vdd=vdd, temp=temp, vrep=vrep))
+        tables.append(ring_map.tabulate(found, k_values=np.arange(0.6, 1.0001, 0.005)))
+    return tables
+
+
+def test_common_law_tracks_the_replica(tmp_path):
+    # every point counts for span, so only exact tracking keeps them all wide
+    tables = point_maps(tmp_path, all_slow=True)
+    search = dict(scales=np.array([0.8, 1.0, 1.2]), deltas=np.arange(-0.2, 0.3, 0.002),
+                  k0_values=np.array([K0]), tc_values=np.array([0.0]))
+    best = ring_map.fit_common(tables, **search)["widest_0.5"]
+    assert best.scale == 1.0
+    spans = [found.line.span for found in best.laws]
+    assert max(spans) - min(spans) < 1e6
+
+    # the narrowest point decides, whichever order the maps come in
+    swapped = ring_map.fit_common(tables[::-1], **search)["widest_0.5"]
+    assert (swapped.scale, swapped.delta) == (best.scale, best.delta)
+
+
+def test_common_law_finds_the_temperature_coefficient(tmp_path):
+    tables = point_maps(tmp_path, tc=1e-3)
+    search = dict(scales=np.array([1.0]), deltas=np.arange(-0.2, 0.3, 0.002),
+                  k0_values=np.array([0.7, 0.8, 0.9]), tc_values=np.array([-1e-3, 0.0, 1e-3]))
+    best = ring_map.fit_common(tables, **search)["straightest_100"]
+    assert (best.k0, best.tc) == (0.8, 1e-3)
+    assert max(found.line.deviation_pct for found in best.laws) < 0.01
+    swapped = ring_map.fit_common(tables[::-1], **search)["straightest_100"]
+    assert (swapped.k0, swapped.tc) == (best.k0, best.tc)
+
+
+def test_column_end_below_the_range(tmp_path):
+    found = ring_map.read_map(write_map(tmp_path, straight))
+    assert all(column.ends_below for column in found.columns)
+    assert all(column.frequency[-1] >= 17e6 for column in found.columns)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ring_map.RingMapError, match="missing.csv"):
+        ring_map.read_map([tmp_path / "missing.csv"])
+
+
+def test_garbled_file_fails(tmp_path):
+    paths = write_map(tmp_path, straight)
+    text = paths[1].read_text().splitlines()
+    text[3] = text[3].replace(text[3].split(",")[5], "12..5")
+    paths[1].write_text("\n".join(text) + "\n")
+    with pytest.raises(ring_map.RingMapError, match="frequency"):
+        ring_map.read_map(paths)
+
+    paths[1].write_text("corner,vin\nslow,0.6\n")
+    with pytest.raises(ring_map.RingMapError, match="header"):
+        ring_map.read_map(paths)
+
+
+def test_rising_frequency_fails(tmp_path):
+    with pytest.raises(ring_map.RingMapError, match="does not fall"):
+        ring_map.read_map(write_map(tmp_path, lambda vin, vtp: 1e8 + 1e8 * vtp))
+
+
+def test_mixed_points_and_too_few_columns_fail(tmp_path):
+    cold = write_map(tmp_path, straight, temp=0.0)
+    hot = write_map(tmp_path, straight, temp=105.0)
+    with pytest.raises(ring_map.RingMapError, match="mixes"):
+        ring_map.read_map(cold[:3] + hot[3:])
+    with pytest.raises(ring_map.RingMapError, match="at least 3"):
+        ring_map.read_map(cold[:2])
+
+
+def test_report_groups_files_by_point(tmp_path, capsys):
+    for temp in (0.0, 105.0):
+        folder = tmp_path / f"slow_{temp:g}"
+        folder.mkdir()
+        for index, path in enumerate(write_map(folder, straight, temp=temp)):
+            column = folder / str(index)
+            column.mkdir()
+            path.rename(column / "map.csv")
+    groups = ring_map.group_files([tmp_path])
+    assert [len(files) for files in groups] == [5, 5]
+    ring_map.main(["--no-common", "--floor", "0.18", str(tmp_path)])
+    printed = capsys.readouterr().out
+    assert "| slow 0 C |" in printed and "| slow 105 C |" in printed
+
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    with pytest.raises(SystemExit, match="no map.csv"):
+        ring_map.main([str(empty)])

@@ -8,8 +8,8 @@ ikaringmod wake-up, whole circuit with the logic in d_cosim
 .model ikaringmod_logic d_cosim simulation="ivlng" delay=20p
 + sim_args=["$ROOT/build/logic/ikaringmod_logic.vvp"]
 
-* reltol 1e-3, trapezoidal, 100 ps steps: the same summed phase advance as
-* reltol 1e-4, gear and 50 ps in 37% of the CPU time (design notes, "Bench CPU time")
+* reltol 1e-3, trapezoidal, 100 ps steps: the same summed phase advance at tt
+* as gear and 50 ps in 75% of the CPU time (design notes, "Bench CPU time")
 .options reltol=1e-3 method=trap
 
 * supplies

@@ -39,7 +39,8 @@ def read_point(folder, index, vdd):
     phases = record.vectors(*PHASES)
 
     # frequency over whole periods, after the ring has settled
-    periods = tuning.whole_periods(time, phases[0], 0.5 * vdd, RELEASE + SETTLE, rearm=0.3 * vdd, skip=1)
+    periods = tuning.whole_periods(time, phases[0], 0.5 * vdd, RELEASE + SETTLE, rearm=0.3 * vdd,
+                                   skip=0, minimum=3)
     first, last = periods.edges[0], periods.edges[-1]
     moved = tuning.drift(time, record["xanalog.vtp"], periods.edges)
     if abs(moved) > DRIFT_LIMIT:
@@ -56,10 +57,21 @@ def read_point(folder, index, vdd):
         undecided += int(np.sum((level > 0.3 * vdd) & (level < 0.7 * vdd)))
         decisions.append((level > 0.5 * vdd).astype(float))
 
+    # phases at which each comparator's inputs cross, its ideal decision phases
+    crossed = []
+    for comparator in range(len(OUTPUTS)):
+        stage = comparator % 4
+        difference = phases[stage] - phases[stage + 4]
+        if comparator >= 4:
+            difference = difference + phases[stage + 1] - phases[(stage + 5) % 8]
+        found = tuning.input_crossings(time, difference, periods.edges)
+        crossed += [found.rising_deg, found.falling_deg]
+    ideal = tuning.grid_deviation(crossed)
+
     # levels at which phik and phik+4 cross
     levels = np.concatenate([tuning.crossing_levels(time, phases[k], phases[k + 4], start=first)
                              for k in range(4)])
-    return periods, abs(moved), phase, np.array(decisions), undecided, levels
+    return periods, abs(moved), phase, np.array(decisions), undecided, levels, ideal
 
 
 def main():
@@ -72,11 +84,12 @@ def main():
         fail("SIGNOFF_VDD is not set")
     folder = Path(folder)
 
-    frequencies, drifts, phases, decisions, levels = [], [], [], [], []
+    frequencies, drifts, phases, decisions, levels, ideals = [], [], [], [], [], []
     undecided = 0
     try:
         for index in range(len(VINS)):
-            periods, moved, phase, decided, unsure, crossing = read_point(folder, index, vdd)
+            periods, moved, phase, decided, unsure, crossing, ideal = read_point(folder, index, vdd)
+            ideals.append(ideal)
             frequencies.append(periods.frequency)
             drifts.append(moved)
             phases.append(phase)
@@ -85,11 +98,13 @@ def main():
             levels.append(crossing)
             lock = " (locked to the clock)" if tuning.locked(periods.frequency, CLOCK) else ""
             print(f"vin {VINS[index]:.2f} V: {periods.frequency * 1e-6:.3f} MHz over {periods.periods} periods, "
-                  f"{phase.size} samples{lock}")
+                  f"{phase.size} samples, input crossings off the grid by {ideal.deviation_deg:.2f} deg{lock}")
+            print("  input crossing phases (deg): " + " ".join(f"{value:.1f}" for value in ideal.phases_deg))
         line = tuning.linearity(VINS, frequencies)
 
-        # Decision phases are pooled over the nine inputs, which gives some
-        # 300 samples spread over the ring period.
+        # The sampled decisions are too few at one input to place 16
+        # transitions, so they are pooled over the nine inputs. That hides
+        # how the phases move with frequency, which the input crossings show.
         phase = np.concatenate(phases)
         decided = np.concatenate(decisions, axis=1)
         found, mismatches = [], 0
@@ -102,12 +117,13 @@ def main():
     except tuning.TuningError as error:
         fail(str(error))
 
-    print("decision phases (deg): " + " ".join(f"{value:.1f}" for value in grid.phases_deg))
+    print("sampled decision phases, pooled (deg): " + " ".join(f"{value:.1f}" for value in grid.phases_deg))
     print(f"linearity_pct = {line.deviation_pct:.4g}")
     print(f"fmax_mhz = {line.fmax * 1e-6:.5g}")
     print(f"fmin_mhz = {line.fmin * 1e-6:.5g}")
     print(f"span_mhz = {line.span * 1e-6:.5g}")
-    print(f"decision_dev_deg = {grid.deviation_deg:.3g}")
+    print(f"decision_dev_deg = {max(value.deviation_deg for value in ideals):.3g}")
+    print(f"decision_dev_sampled_deg = {grid.deviation_deg:.3g}")
     print(f"decision_mismatches = {mismatches}")
     print(f"undecided_samples = {undecided}")
     print(f"cross_cm_min_v = {levels.min():.4g}")

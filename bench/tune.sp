@@ -34,13 +34,13 @@ set wr_vecnames
 * Each input starts from its own operating point, with vtp already at its
 * DC value and the ring held in reset, so no time is spent settling the
 * complement generator. vtp still moves while the ring starts, so 30 ns
-* pass before the periods are counted, and then there is time for six
+* pass before the periods are counted, and then there is time for four
 * periods at 85% of a line from 15.6 MHz at 0.5 V, below which an early
 * read wraps the phase, rising by 210 MHz/V (slow at 0 C runs at 18.8 MHz
-* at 0.5 V).
+* at 0.5 V), which leaves at least three whole periods.
 let vins = vector(9) * 0.05 + 0.5
 let lowest = 0.85 * (15.6e6 + 210e6 * (vins - 0.5))
-let stops = 42n + 6 / lowest
+let stops = 37n + 4 / lowest
 foreach point 0 1 2 3 4 5 6 7 8
   let vin_now = vins[$point]
   let stop_now = stops[$point]

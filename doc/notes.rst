@@ -733,6 +733,30 @@ microsecond. The next cuts are the comparators' device count (464 of about
 595 devices), the bridges' extra time points near the comparator edges, and
 the tune bench's run length, none of them made yet.
 
+The tune bench's run length came next. Each input now runs 30 ns after
+release and then four periods of the 85% floor line instead of six, and
+the periods are counted from the first rising edge after that (at least
+three whole periods). ``signoff sim signoff/ikaringmod.toml tune --corner
+tt --at temp=0`` took 380 s against 466 s (eight other runs on the eight
+cores), with 24.22 to 127.75 MHz and 0.253% of span against 24.22 to
+127.49 MHz and 0.232% (schematic). The top moved by 0.25% of span because
+five periods average less of the beat against the clock than eight, which
+is well inside the linearity row's margin at this point but not a saving
+worth more. The run still costs about 4.7 CPU minutes a simulated
+microsecond of the ring assembly, so the next cut is the comparators'.
+
+The same run reports the decision phases at each input. The sampled
+decisions at one input are too few (9 to 72) to place 16 transitions, so
+the bench takes, at each input, the ring phase at which each comparator's
+input difference crosses zero, which is where a comparator without offset
+decides, and holds the worst input's distance from the 22.5 degree grid as
+a row (decision_phases, at most 11.25 degrees). At tt and 0 C the interpolated
+crossings lie 10 degrees early at 24.2 MHz and move onto the grid as the
+frequency rises (5.26 degrees off at vin = 0.5 V, 0.89 at 0.9 V), which is the
+edge overlap that FC3 found. The pooled fit to the sampled decisions, with the
+comparators' own offsets and pair weights in it, is still printed
+(decision_dev_sampled_deg, 6.43 degrees).
+
 Whole circuit
 -------------
 

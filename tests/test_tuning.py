@@ -202,3 +202,60 @@ def test_crossing_levels():
     assert levels.size == 4
     with pytest.raises(tuning.TuningError):
         tuning.crossing_levels(time, first + 2.0, second)
+
+
+# phases at which the comparator inputs cross
+
+def eight_phases(time, frequency):
+    return [sine(time, frequency, delay=k / (8 * frequency)) for k in range(8)]
+
+
+def test_input_crossings_of_stage_and_summed_pairs():
+    frequency = 40e6
+    time = np.linspace(0, 200e-9, 400001)
+    phases = eight_phases(time, frequency)
+    edges = tuning.rising_edges(time, phases[0], 0.6, 0.36)
+    stage = tuning.input_crossings(time, phases[0] - phases[4], edges)
+    summed = tuning.input_crossings(time, phases[0] - phases[4] + phases[1] - phases[5], edges)
+    # phi0 - phi4 is a sine of phase 0 and amplitude 1.2, so it rises through zero at 0 degrees
+    assert stage.rising_deg == pytest.approx(0.0, abs=0.05) or stage.rising_deg == pytest.approx(360.0, abs=0.05)
+    assert stage.falling_deg == pytest.approx(180.0, abs=0.05)
+    # the summed pair lags by half a stage (22.5 degrees)
+    assert summed.rising_deg == pytest.approx(22.5, abs=0.05)
+    assert summed.falling_deg == pytest.approx(202.5, abs=0.05)
+
+
+def test_input_crossings_sixteen_on_the_grid():
+    frequency = 25e6
+    time = np.linspace(0, 300e-9, 600001)
+    phases = eight_phases(time, frequency)
+    edges = tuning.rising_edges(time, phases[0], 0.6, 0.36)
+    found = []
+    for k in range(4):
+        second = (k + 1) % 8, (k + 5) % 8
+        for difference in (phases[k] - phases[k + 4],
+                           phases[k] - phases[k + 4] + phases[second[0]] - phases[second[1]]):
+            crossed = tuning.input_crossings(time, difference, edges)
+            found += [crossed.rising_deg, crossed.falling_deg]
+    assert tuning.grid_deviation(found).deviation_deg == pytest.approx(0.0, abs=0.05)
+
+
+def test_input_crossings_see_a_late_pair():
+    frequency = 25e6
+    time = np.linspace(0, 300e-9, 600001)
+    phases = eight_phases(time, frequency)
+    edges = tuning.rising_edges(time, phases[0], 0.6, 0.36)
+    # one pair weighted twice: the crossing moves towards that pair's own, earlier
+    summed = tuning.input_crossings(time, 2 * (phases[0] - phases[4]) + phases[1] - phases[5], edges)
+    expected = np.degrees(np.arctan2(np.sin(np.radians(45.0)), 2 + np.cos(np.radians(45.0))))
+    assert summed.rising_deg == pytest.approx(expected, abs=0.05)
+    assert expected < 22.5 - 5
+
+
+def test_input_crossings_need_a_crossing():
+    time = np.linspace(0, 100e-9, 1001)
+    edges = np.array([10e-9, 50e-9, 90e-9])
+    with pytest.raises(tuning.TuningError):
+        tuning.input_crossings(time, np.full(time.size, 0.3), edges)
+    with pytest.raises(tuning.TuningError):
+        tuning.input_crossings(time, np.full(time.size - 1, 0.3), edges)

@@ -250,6 +250,26 @@ def transitions(phase_deg, decision):
     return Transitions(leave, enter, mismatches)
 
 
+def input_crossings(time, difference, edges):
+    """Ring phases (degrees) at which one comparator's input difference crosses zero, upward and downward.
+
+    Crossings between the first and last of edges are taken, and those of each
+    direction are averaged around the circle. A comparator without offset
+    decides exactly there.
+    """
+    time, (difference,) = _record(time, difference)
+    edges = _series("edges", edges)
+    found = []
+    for rising in (True, False):
+        times = crossings(time, difference, 0.0, rising=rising)
+        times = times[(times >= edges[0]) & (times <= edges[-1])]
+        if times.size == 0:
+            raise TuningError("the input difference does not cross zero within the measured periods")
+        radians = np.radians(ring_phase(edges, times))
+        found.append(math.degrees(math.atan2(np.sin(radians).mean(), np.cos(radians).mean())) % 360.0)
+    return Transitions(found[0], found[1], 0)
+
+
 @dataclass(frozen=True)
 class Grid:
     phases_deg: np.ndarray  # sorted, in degrees

@@ -15,7 +15,7 @@ LOGIC_RTL := $(addprefix $(ROOT)/rtl/, \
 	ikaringmod_logic.sv \
 	ikaringmod_logic_cosim.sv)
 
-.PHONY: all logic clean-logic test convert stage-sweep map
+.PHONY: all logic clean-logic test convert stage-sweep map lock
 
 all: logic
 
@@ -57,3 +57,15 @@ map:
 		-j $(MAP_JOBS) --out $(MAP_OUT)
 	cd $(ROOT) && PYTHONPATH=python $(PYTHON) -m ikaringmod.ring_map $(MAP_OUT) > $(MAP_OUT)/fit.txt
 	cat $(ROOT)/$(MAP_OUT)/fit.txt
+
+# mean ring frequency at inputs around one or more lock crossings, and the
+# zone widths from Adler's equation (about 5 CPU minutes a point)
+LOCK_CORNERS ?= tt
+LOCK_OUT     ?= runs/lock
+LOCK_JOBS    ?= 4
+
+lock:
+	@test -n "$(LOCK_VINS)" || { echo "lock: set LOCK_VINS to the inputs around the crossing"; exit 1; }
+	cd $(ROOT) && signoff sim $(MAP_CONFIG) lock --corner $(LOCK_CORNERS) --at vin=$(LOCK_VINS) \
+		-j $(LOCK_JOBS) --out $(LOCK_OUT)
+	cd $(ROOT) && PYTHONPATH=python $(PYTHON) -m ikaringmod.lock $(LOCK_OUT) | tee $(LOCK_OUT)/zones.txt

@@ -58,7 +58,7 @@ def read_point(folder, index, vdd):
         decisions.append((level > 0.5 * vdd).astype(float))
 
     # phases at which each comparator's inputs cross, its ideal decision phases
-    crossed = []
+    crossed, slopes = [], []
     for comparator in range(len(OUTPUTS)):
         stage = comparator % 4
         difference = phases[stage] - phases[stage + 4]
@@ -66,12 +66,13 @@ def read_point(folder, index, vdd):
             difference = difference + phases[stage + 1] - phases[(stage + 5) % 8]
         found = tuning.input_crossings(time, difference, periods.edges)
         crossed += [found.rising_deg, found.falling_deg]
+        slopes.append(tuning.crossing_slope(time, difference, periods.edges))
     ideal = tuning.grid_deviation(crossed)
 
     # levels at which phik and phik+4 cross
     levels = np.concatenate([tuning.crossing_levels(time, phases[k], phases[k + 4], start=first)
                              for k in range(4)])
-    return periods, abs(moved), phase, np.array(decisions), undecided, levels, ideal
+    return periods, abs(moved), phase, np.array(decisions), undecided, levels, ideal, min(slopes)
 
 
 def main():
@@ -84,12 +85,13 @@ def main():
         fail("SIGNOFF_VDD is not set")
     folder = Path(folder)
 
-    frequencies, drifts, phases, decisions, levels, ideals = [], [], [], [], [], []
+    frequencies, drifts, phases, decisions, levels, ideals, slopes = [], [], [], [], [], [], []
     undecided = 0
     try:
         for index in range(len(VINS)):
-            periods, moved, phase, decided, unsure, crossing, ideal = read_point(folder, index, vdd)
+            periods, moved, phase, decided, unsure, crossing, ideal, slope = read_point(folder, index, vdd)
             ideals.append(ideal)
+            slopes.append(slope)
             frequencies.append(periods.frequency)
             drifts.append(moved)
             phases.append(phase)
@@ -126,6 +128,8 @@ def main():
     print(f"decision_dev_sampled_deg = {grid.deviation_deg:.3g}")
     print(f"decision_mismatches = {mismatches}")
     print(f"undecided_samples = {undecided}")
+    # a comparator offset over this is its decision-phase error at the slowest edge
+    print(f"crossing_slope_mv_deg = {min(slopes) * 1e3:.4g}")
     print(f"cross_cm_min_v = {levels.min():.4g}")
     print(f"cross_cm_max_v = {levels.max():.4g}")
     print(f"vtp_drift_mv = {max(drifts) * 1e3:.3g}")

@@ -259,3 +259,20 @@ def test_input_crossings_need_a_crossing():
         tuning.input_crossings(time, np.full(time.size, 0.3), edges)
     with pytest.raises(tuning.TuningError):
         tuning.input_crossings(time, np.full(time.size - 1, 0.3), edges)
+
+
+def test_crossing_slope_of_a_sine():
+    frequency = 40e6
+    time = np.linspace(0, 200e-9, 400001)
+    phases = eight_phases(time, frequency)
+    edges = tuning.rising_edges(time, phases[0], 0.6, 0.36)
+    # 1.2 sin(theta) has 1.2 V per radian at zero, 20.9 mV per degree
+    slope = tuning.crossing_slope(time, phases[0] - phases[4], edges)
+    assert slope == pytest.approx(1.2 * np.pi / 180, rel=1e-3)
+    # 1.2 sin(theta) + 0.3 sin(2 theta) falls through zero at 180 degrees at
+    # 0.6 V per radian and rises at 1.8, so the gentler one is taken
+    theta = 2 * np.pi * frequency * time
+    skewed = 1.2 * np.sin(theta) + 0.3 * np.sin(2 * theta)
+    assert tuning.crossing_slope(time, skewed, edges) == pytest.approx(0.6 * np.pi / 180, rel=1e-3)
+    with pytest.raises(tuning.TuningError):
+        tuning.crossing_slope(time, np.full(time.size, 0.2), edges)

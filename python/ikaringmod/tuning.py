@@ -270,6 +270,26 @@ def input_crossings(time, difference, edges):
     return Transitions(found[0], found[1], 0)
 
 
+def crossing_slope(time, difference, edges):
+    """Smallest steepness (V per degree of ring phase) of one comparator's input difference where it crosses zero.
+
+    A comparator offset divided by this is its decision-phase error.
+    """
+    time, (difference,) = _record(time, difference)
+    edges = _series("edges", edges)
+    slopes = []
+    for rising in (True, False):
+        times = crossings(time, difference, 0.0, rising=rising)
+        times = times[(times >= edges[0]) & (times <= edges[-1])]
+        if times.size == 0:
+            raise TuningError("the input difference does not cross zero within the measured periods")
+        period = np.interp(times, edges[1:], np.diff(edges))
+        step = 1e-3 * period
+        change = np.interp(times + step, time, difference) - np.interp(times - step, time, difference)
+        slopes.append(np.abs(change) / (2 * 360.0 * 1e-3))
+    return float(np.min(np.concatenate(slopes)))
+
+
 @dataclass(frozen=True)
 class Grid:
     phases_deg: np.ndarray  # sorted, in degrees

@@ -8,8 +8,8 @@ from ikaringmod import measure, waves
 
 # the last 48 sliding windows (192 ns) set the settled advance
 SETTLED_WINDOWS = 48
-# the first valid word against the mean of the words after it
-SETTLED_WORDS = 2
+# the first valid word against the word after it
+SETTLED_WORDS = 1
 
 
 def main():

@@ -37,10 +37,10 @@ save clk_src en valid run advance3 advance2 advance1 advance0
 + word15 word14 word13 word12 word11 word10 word9 word8
 + word7 word6 word5 word4 word3 word2 word1 word0
 + cmpb0 cmpb1 cmpb2 cmpb3 cmpb4 cmpb5 cmpb6 cmpb7 vdda#branch
-tran 0.25n 1.5u 0 100p
+tran 0.25n 1.1u 0 100p
 
 * converting, after the first word
-meas tran idd avg vdda#branch from=0.6u to=1.5u
+meas tran idd avg vdda#branch from=0.6u to=1.1u
 let power_mw = -1e3 * idd * vdd
 print power_mw
 

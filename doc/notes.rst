@@ -745,6 +745,13 @@ is well inside the linearity row's margin at this point but not a saving
 worth more. The run still costs about 4.7 CPU minutes a simulated
 microsecond of the ring assembly, so the next cut is the comparators'.
 
+The wakeup bench now stops at 1.1 us, after the first valid word and the
+one after it, and judges the first word against that one instead of the
+mean of two (the run had gone on to 1.5 us for the second). At tt and
+vin = 0.9 V (``signoff sim ... wakeup --corner tt --at vin=0.9``) it took
+421 s with wake-up 281.1 ns, first word 0%, power 0.2521 mW, the same
+figures as the CI run of 1a4df79 (281.1 ns, 0%, 0.252 mW).
+
 The same run reports the decision phases at each input. The sampled
 decisions at one input are too few (9 to 72) to place 16 transitions, so
 the bench takes, at each input, the ring phase at which each comparator's

@@ -15,7 +15,7 @@ LOGIC_RTL := $(addprefix $(ROOT)/rtl/, \
 	ikaringmod_logic.sv \
 	ikaringmod_logic_cosim.sv)
 
-.PHONY: all logic clean-logic test convert stage-sweep map
+.PHONY: all logic clean-logic test convert stage-sweep map kick
 
 all: logic
 
@@ -57,3 +57,11 @@ map:
 		-j $(MAP_JOBS) --out $(MAP_OUT)
 	cd $(ROOT) && PYTHONPATH=python $(PYTHON) -m ikaringmod.ring_map $(MAP_OUT) > $(MAP_OUT)/fit.txt
 	cat $(ROOT)/$(MAP_OUT)/fit.txt
+
+# charge the held phase nodes take from the comparators at three crossing
+# levels, with the clock pair's skew and edges
+KICK_OUT ?= runs/kick
+
+kick:
+	cd $(ROOT) && signoff sim signoff/ikaringmod.toml kick --corner tt,slow,fast --at level=0.5,0.6,0.7 \
+		-j 2 --out $(KICK_OUT)

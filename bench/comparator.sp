@@ -12,8 +12,9 @@ vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
 rclk clk_src clk 100
 ven clk_en 0 pwl(0 0 3.1n 0 3.2n {vdd} 179.1n {vdd} 179.2n 0 187.1n 0 187.2n {vdd})
 
-xck vdd_ck 0 clk clk_en clk_sa ikaringmod_clkbuf
+xck vdd_ck 0 clk clk_en clk_sa clk_sa_b ikaringmod_clkbuf
 cwclk clk_sa 0 15f
+cwclkb clk_sa_b 0 15f
 
 * Input program, 1 mV about eleven levels from 0.1 V to vdd - 0.1 V. Each
 * level holds for four cycles with signs + - - +, so every sign follows
@@ -65,10 +66,10 @@ xnp2 sp2 p2 ring_node
 xnn2 sn2 n2 ring_node
 xnp3 sp3 p3 ring_node
 xnn3 sn3 n3 ring_node
-x0 vdd_sa 0 clk_sa clk_en p0 n0 p0 n0 q0 ikaringmod_sa
-x1 vdd_sa 0 clk_sa clk_en p1 n1 p1 n1 q1 ikaringmod_sa
-x2 vdd_sa 0 clk_sa clk_en p2 n2 p2 n2 q2 ikaringmod_sa
-x3 vdd_sa 0 clk_sa clk_en p3 n3 p3 n3 q3 ikaringmod_sa
+x0 vdd_sa 0 clk_sa clk_sa_b clk_en p0 n0 p0 n0 q0 ikaringmod_sa
+x1 vdd_sa 0 clk_sa clk_sa_b clk_en p1 n1 p1 n1 q1 ikaringmod_sa
+x2 vdd_sa 0 clk_sa clk_sa_b clk_en p2 n2 p2 n2 q2 ikaringmod_sa
+x3 vdd_sa 0 clk_sa clk_sa_b clk_en p3 n3 p3 n3 q3 ikaringmod_sa
 
 * Interpolating use. Each pair sits s either side of the level, opposite
 * to the other, and the 1 mV rides on one pair: s = 0.1, 0.2, 0.3 and
@@ -108,10 +109,10 @@ xnp7b sp7b p7b ring_node
 xnn7b sn7b n7b ring_node
 * ac probe on one gate pair for the input capacitance
 vcin p4a_node p4a dc 0 ac 1
-x4 vdd_sa 0 clk_sa clk_en p4a n4a p4b n4b q4 ikaringmod_sa
-x5 vdd_sa 0 clk_sa clk_en p5a n5a p5b n5b q5 ikaringmod_sa
-x6 vdd_sa 0 clk_sa clk_en p6a n6a p6b n6b q6 ikaringmod_sa
-x7 vdd_sa 0 clk_sa clk_en p7a n7a p7b n7b q7 ikaringmod_sa
+x4 vdd_sa 0 clk_sa clk_sa_b clk_en p4a n4a p4b n4b q4 ikaringmod_sa
+x5 vdd_sa 0 clk_sa clk_sa_b clk_en p5a n5a p5b n5b q5 ikaringmod_sa
+x6 vdd_sa 0 clk_sa clk_sa_b clk_en p6a n6a p6b n6b q6 ikaringmod_sa
+x7 vdd_sa 0 clk_sa clk_sa_b clk_en p7a n7a p7b n7b q7 ikaringmod_sa
 
 * applied input, summed difference and mean level of each comparator
 bd0 d0 0 v = v(sp0) - v(sn0)

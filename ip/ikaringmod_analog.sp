@@ -16,20 +16,20 @@ xcvin vin vss cap_cmim w=25.8u l=25.8u
 xring vdd vss vin vtp run phi0 phi1 phi2 phi3 phi4 phi5 phi6 phi7 ikaringmod_ring
 
 * comparator clock
-xclk vdd vss clk clk_en clk_sa ikaringmod_clkbuf
+xclk vdd vss clk clk_en clk_sa clk_sa_b ikaringmod_clkbuf
 
 * comparators
 * 0 to 3 decide at the stage edges, 4 to 7 midway between them. Every
 * phase drives four comparator gates on three comparators, so the loads are
 * equal without dummy comparators.
-xsa0 vdd vss clk_sa clk_en phi0 phi4 phi0 phi4 cmp0 ikaringmod_sa
-xsa1 vdd vss clk_sa clk_en phi1 phi5 phi1 phi5 cmp1 ikaringmod_sa
-xsa2 vdd vss clk_sa clk_en phi2 phi6 phi2 phi6 cmp2 ikaringmod_sa
-xsa3 vdd vss clk_sa clk_en phi3 phi7 phi3 phi7 cmp3 ikaringmod_sa
-xsa4 vdd vss clk_sa clk_en phi0 phi4 phi1 phi5 cmp4 ikaringmod_sa
-xsa5 vdd vss clk_sa clk_en phi1 phi5 phi2 phi6 cmp5 ikaringmod_sa
-xsa6 vdd vss clk_sa clk_en phi2 phi6 phi3 phi7 cmp6 ikaringmod_sa
-xsa7 vdd vss clk_sa clk_en phi3 phi7 phi4 phi0 cmp7 ikaringmod_sa
+xsa0 vdd vss clk_sa clk_sa_b clk_en phi0 phi4 phi0 phi4 cmp0 ikaringmod_sa
+xsa1 vdd vss clk_sa clk_sa_b clk_en phi1 phi5 phi1 phi5 cmp1 ikaringmod_sa
+xsa2 vdd vss clk_sa clk_sa_b clk_en phi2 phi6 phi2 phi6 cmp2 ikaringmod_sa
+xsa3 vdd vss clk_sa clk_sa_b clk_en phi3 phi7 phi3 phi7 cmp3 ikaringmod_sa
+xsa4 vdd vss clk_sa clk_sa_b clk_en phi0 phi4 phi1 phi5 cmp4 ikaringmod_sa
+xsa5 vdd vss clk_sa clk_sa_b clk_en phi1 phi5 phi2 phi6 cmp5 ikaringmod_sa
+xsa6 vdd vss clk_sa clk_sa_b clk_en phi2 phi6 phi3 phi7 cmp6 ikaringmod_sa
+xsa7 vdd vss clk_sa clk_sa_b clk_en phi3 phi7 phi4 phi0 cmp7 ikaringmod_sa
 
 * estimated wire loads
 * phases about 60 um each to the comparator row, 0.1 fF/um
@@ -41,8 +41,9 @@ cw4 phi4 vss 6f
 cw5 phi5 vss 6f
 cw6 phi6 vss 6f
 cw7 phi7 vss 6f
-* comparator clock along the row, about 150 um
+* comparator clocks along the row, about 150 um each
 cwclk clk_sa vss 15f
+cwclkb clk_sa_b vss 15f
 * tuning lines across the four stages, about 200 um each
 cwvin vin vss 20f
 cwvtp vtp vss 20f

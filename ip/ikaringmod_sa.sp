@@ -1,10 +1,6 @@
 * ikaringmod comparator: double-tail with complementary preamps, SR latch
 
-.subckt ikaringmod_sa vdd vss clk_sa clk_en inp1 inn1 inp2 inn2 q
-
-* local inverted clock
-xcp clk_b clk_sa vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcn clk_b clk_sa vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+.subckt ikaringmod_sa vdd vss clk_sa clk_sa_b clk_en inp1 inn1 inp2 inn2 q
 
 * nMOS preamp
 * 0.6 um pairs: with their kickback copies below, the input load and the power
@@ -18,13 +14,13 @@ xnrp fall_p clk_sa vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0
 xnrn fall_n clk_sa vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * pMOS preamp, for common modes too low for the nMOS pairs
-xpt tail_p clk_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xpt tail_p clk_sa_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xp1p rise_p inp1 tail_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.68u pd=1.28u
 xp2p rise_p inp2 tail_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.68u pd=1.28u
 xp1n rise_n inn1 tail_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.68u pd=1.28u
 xp2n rise_n inn2 tail_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.68u pd=1.28u
-xprp rise_p clk_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xprn rise_n clk_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xprp rise_p clk_sa_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xprn rise_n clk_sa_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * pMOS preamp into the falling nodes, crossed
 * rise_n rises first when inp is higher, so it pulls fall_p down and the
@@ -39,7 +35,7 @@ xjn fall_n rise_p vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.0
 * nodes see a nearly constant gate load instead of a kick every clock.
 * Without them the ring locked to rational fractions of the clock.
 * nMOS copies: drains rise with clk_sa, sources held low in reset
-xdnt dtail_n clk_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xdnt dtail_n clk_sa_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xdn1p clk_sa inp1 dtail_n vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
 xdn2p clk_sa inp2 dtail_n vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
 xdn1n clk_sa inn1 dtail_n vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
@@ -55,7 +51,7 @@ xdp2n drise_n inn2 dtail_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p p
 xdrp drise_p clk_sa vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xdrn drise_n clk_sa vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* latch, held low by clk_b until the falling nodes turn its pull-ups on
+* latch, held low by clk_sa_b until the falling nodes turn its pull-ups on
 * The cross-coupled pMOS sit at the supply end. Below them, mid_p and
 * mid_n would float through the reset and keep the last decision.
 xlpp mid_p out_n vdd vdd sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.133p ps=2.08u pd=1.08u
@@ -64,8 +60,8 @@ xup out_p fall_p mid_p vdd sg13_lv_pmos w=0.5u l=0.13u as=0.095p ad=0.17p ps=0.8
 xun out_n fall_n mid_n vdd sg13_lv_pmos w=0.5u l=0.13u as=0.095p ad=0.17p ps=0.88u pd=1.68u
 xlnp out_p out_n vss vss sg13_lv_nmos w=0.35u l=0.13u as=0.119p ad=0.119p ps=1.38u pd=1.38u
 xlnn out_n out_p vss vss sg13_lv_nmos w=0.35u l=0.13u as=0.119p ad=0.119p ps=1.38u pd=1.38u
-xrsp out_p clk_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrsn out_n clk_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrsp out_p clk_sa_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrsn out_n clk_sa_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * equal inverters
 * Their outputs dip while the latch balances near mid-supply, so they

@@ -15,6 +15,7 @@ COMPARATORS = 8
 CAPTURE = 2e-9      # s, falling clock edge after the sampling edge
 SETTLE = 0.5e-9     # s, allowed for the clear after clk_en falls
 MARGIN = 0.3        # V, the specified range stops this far from either rail
+LARGE = 204e-9      # s, start of the program of large previous inputs
 
 
 def fail(message):
@@ -71,18 +72,28 @@ def main():
     outside = sum(not case.correct for case in cases) - wrong
     span = decision.passing_range([case.level for case in cases], [case.correct for case in cases], 0.5 * vdd)
 
-    # kickback at one input pin of comparator 0, against its source, while deciding
+    # kickback at one input pin of comparator 0, against its source, while deciding 1 mV
     enabled = np.zeros(time.size, dtype=bool)
-    for edge in edges:
+    for edge in edges[edges < LARGE]:
         enabled |= (time >= edge) & (time <= edge + CAPTURE)
     kick_p = record["p0"][enabled] - record["sp0"][enabled]
     kick_n = record["n0"][enabled] - record["sn0"][enabled]
+
+    # 1 mV after +-0.3 V and rail inputs, pairs apart in common mode
+    late = [case for case in cases if case.edge > LARGE]
+    if not late:
+        fail("no case in the large-input program")
+    late_times = [case.decide for case in late if case.decide is not None]
 
     print(f"cases = {len(inside)}")
     print(f"decide_ns = {1e9 * max(times):.4f}")
     print(f"wrong_decisions = {wrong}")
     print(f"wrong_outside_range = {outside}")
     print(f"cleared_errors = {cleared}")
+    print(f"large_program_cases = {len(late)}")
+    print(f"large_program_wrong = {sum(not case.correct for case in late)}")
+    if late_times:
+        print(f"large_program_decide_ns = {1e9 * max(late_times):.4f}")
     print(f"comparators_uw = {1e6 * comparators:.3f}")
     print(f"clkbuf_uw = {1e6 * clock:.3f}")
     print(f"power_uw = {1e6 * (comparators + clock):.3f}")

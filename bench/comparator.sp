@@ -1,6 +1,7 @@
 ikaringmod comparator decisions, one clock buffer driving eight comparators
 
 .param dv=1m step={(vdd-0.6)/6}
+.param lv0={0.40*vdd} lv1={0.49*vdd} lv2={0.58*vdd} lv3={0.67*vdd}
 
 * supplies, one per group for the power figures
 vsa vdd_sa 0 {vdd}
@@ -39,7 +40,24 @@ vsgn sgn 0 pwl(0 1 7.35n 1 7.45n -1 15.35n -1 15.45n 1 23.35n 1 23.45n -1
 + 95.35n -1 95.45n 1 103.35n 1 103.45n -1 111.35n -1 111.45n 1 119.35n 1 119.45n -1
 + 127.35n -1 127.45n 1 135.35n 1 135.45n -1 143.35n -1 143.45n 1 151.35n 1 151.45n -1
 + 159.35n -1 159.45n 1 167.35n 1 167.45n -1 175.35n -1 175.45n 1 191.35n 1 191.45n -1
-+ 199.35n -1 199.45n 1)
++ 199.35n -1 199.45n 1 203.35n 1 203.45n -1 211.35n -1 211.45n 1 227.35n 1 227.45n -1
++ 243.35n -1 243.45n 1 259.35n 1 259.45n -1)
+
+* Large-input program from 205 ns, sixteen cycles at the crossing levels.
+* A cycle of +-0.3 V (rails from 237 ns, inputs at vdd and vss) precedes
+* each 1 mV cycle, with every pairing of the two signs.
+vphase phase 0 pwl(0 0 203.35n 0 203.45n 1)
+vrail rail 0 pwl(0 0 235.35n 0 235.45n 1)
+vbig big 0 pwl(0 0 203.35n 0 203.45n 1 207.35n 1 207.45n 0 211.35n 0 211.45n -1
++ 215.35n -1 215.45n 0 219.35n 0 219.45n 1 223.35n 1 223.45n 0 227.35n 0 227.45n -1
++ 231.35n -1 231.45n 0 235.35n 0 235.45n 1 239.35n 1 239.45n 0 243.35n 0 243.45n -1
++ 247.35n -1 247.45n 0 251.35n 0 251.45n 1 255.35n 1 255.45n 0 259.35n 0 259.45n -1
++ 263.35n -1 263.45n 0)
+bdn dn 0 v = v(big)*0.3 + (1 - abs(v(big)))*v(sgn)*dv
+.func late() {v(phase) > 0.5}
+.func railed() {v(phase) > 0.5 && v(rail) > 0.5}
+.func top() {v(big) > 0 ? vdd : 0}
+.func bottom() {v(big) > 0 ? 0 : vdd}
 
 * Every input is a ring node as the comparator sees it: a few kohm of
 * transmission gate and rppd, and the rest of the node capacitance.
@@ -49,15 +67,16 @@ cnode pin 0 20f
 .ends
 
 * stage-edge use, pairs tied: 0 and 1 on the level, 2 and 3 half a step
-* above it, 1 and 3 with the sign reversed
-bp0 sp0 0 v = v(cm) + v(sgn)*dv/2
-bn0 sn0 0 v = v(cm) - v(sgn)*dv/2
-bp1 sp1 0 v = v(cm) - v(sgn)*dv/2
-bn1 sn1 0 v = v(cm) + v(sgn)*dv/2
-bp2 sp2 0 v = v(cm) + step/2 + v(sgn)*dv/2
-bn2 sn2 0 v = v(cm) + step/2 - v(sgn)*dv/2
-bp3 sp3 0 v = v(cm) + step/2 - v(sgn)*dv/2
-bn3 sn3 0 v = v(cm) + step/2 + v(sgn)*dv/2
+* above it, 1 and 3 with the sign reversed; from 205 ns each on its own
+* crossing level
+bp0 sp0 0 v = railed() ? top() : (late() ? lv0 + v(dn)/2 : v(cm) + v(sgn)*dv/2)
+bn0 sn0 0 v = railed() ? bottom() : (late() ? lv0 - v(dn)/2 : v(cm) - v(sgn)*dv/2)
+bp1 sp1 0 v = railed() ? bottom() : (late() ? lv1 - v(dn)/2 : v(cm) - v(sgn)*dv/2)
+bn1 sn1 0 v = railed() ? top() : (late() ? lv1 + v(dn)/2 : v(cm) + v(sgn)*dv/2)
+bp2 sp2 0 v = railed() ? top() : (late() ? lv2 + v(dn)/2 : v(cm) + step/2 + v(sgn)*dv/2)
+bn2 sn2 0 v = railed() ? bottom() : (late() ? lv2 - v(dn)/2 : v(cm) + step/2 - v(sgn)*dv/2)
+bp3 sp3 0 v = railed() ? bottom() : (late() ? lv3 - v(dn)/2 : v(cm) + step/2 - v(sgn)*dv/2)
+bn3 sn3 0 v = railed() ? top() : (late() ? lv3 + v(dn)/2 : v(cm) + step/2 + v(sgn)*dv/2)
 xnp0 sp0 p0 ring_node
 xnn0 sn0 n0 ring_node
 xnp1 sp1 p1 ring_node
@@ -66,31 +85,35 @@ xnp2 sp2 p2 ring_node
 xnn2 sn2 n2 ring_node
 xnp3 sp3 p3 ring_node
 xnn3 sn3 n3 ring_node
-x0 vdd_sa 0 clk_sa clk_sa_b clk_en p0 n0 p0 n0 q0 ikaringmod_sa
-x1 vdd_sa 0 clk_sa clk_sa_b clk_en p1 n1 p1 n1 q1 ikaringmod_sa
-x2 vdd_sa 0 clk_sa clk_sa_b clk_en p2 n2 p2 n2 q2 ikaringmod_sa
-x3 vdd_sa 0 clk_sa clk_sa_b clk_en p3 n3 p3 n3 q3 ikaringmod_sa
+x0 vdd_sa 0 clk_sa clk_sa_b clk_en p0 n0 q0 ikaringmod_sa_edge
+x1 vdd_sa 0 clk_sa clk_sa_b clk_en p1 n1 q1 ikaringmod_sa_edge
+x2 vdd_sa 0 clk_sa clk_sa_b clk_en p2 n2 q2 ikaringmod_sa_edge
+x3 vdd_sa 0 clk_sa clk_sa_b clk_en p3 n3 q3 ikaringmod_sa_edge
 
 * Interpolating use. Each pair sits s either side of the level, opposite
 * to the other, and the 1 mV rides on one pair: s = 0.1, 0.2, 0.3 and
-* 0.45 V, clipped at the rails, with the 1 mV on pair 2 in 5 and 7.
+* 0.45 V, clipped at the rails, with the 1 mV on pair 2 in 5 and 7. From
+* 205 ns the pairs' common modes lie 0.1 to 0.2 V apart about each crossing
+* level, pair 1 higher in 4 and 6, and s is zero. With s of 0.1 V or more the
+* pairs' transconductances differ enough to shift the threshold by more
+* than 1 mV, which moves the decision phase rather than making an error.
 .func half(s) {min(s, min(v(cm), vdd - v(cm)) - dv)}
-bp4a sp4a 0 v = v(cm) + half(0.1) + v(sgn)*dv/2
-bn4a sn4a 0 v = v(cm) - half(0.1) - v(sgn)*dv/2
-bp4b sp4b 0 v = v(cm) - half(0.1)
-bn4b sn4b 0 v = v(cm) + half(0.1)
-bp5a sp5a 0 v = v(cm) - half(0.2)
-bn5a sn5a 0 v = v(cm) + half(0.2)
-bp5b sp5b 0 v = v(cm) + half(0.2) + v(sgn)*dv/2
-bn5b sn5b 0 v = v(cm) - half(0.2) - v(sgn)*dv/2
-bp6a sp6a 0 v = v(cm) + half(0.3) + v(sgn)*dv/2
-bn6a sn6a 0 v = v(cm) - half(0.3) - v(sgn)*dv/2
-bp6b sp6b 0 v = v(cm) - half(0.3)
-bn6b sn6b 0 v = v(cm) + half(0.3)
-bp7a sp7a 0 v = v(cm) - half(0.45)
-bn7a sn7a 0 v = v(cm) + half(0.45)
-bp7b sp7b 0 v = v(cm) + half(0.45) + v(sgn)*dv/2
-bn7b sn7b 0 v = v(cm) - half(0.45) - v(sgn)*dv/2
+bp4a sp4a 0 v = railed() ? top() : (late() ? lv0 + 0.05 + v(dn)/2 : v(cm) + half(0.1) + v(sgn)*dv/2)
+bn4a sn4a 0 v = railed() ? bottom() : (late() ? lv0 + 0.05 - v(dn)/2 : v(cm) - half(0.1) - v(sgn)*dv/2)
+bp4b sp4b 0 v = railed() ? top() : (late() ? lv0 - 0.05 : v(cm) - half(0.1))
+bn4b sn4b 0 v = railed() ? bottom() : (late() ? lv0 - 0.05 : v(cm) + half(0.1))
+bp5a sp5a 0 v = railed() ? top() : (late() ? lv1 - 0.1 : v(cm) - half(0.2))
+bn5a sn5a 0 v = railed() ? bottom() : (late() ? lv1 - 0.1 : v(cm) + half(0.2))
+bp5b sp5b 0 v = railed() ? top() : (late() ? lv1 + 0.1 + v(dn)/2 : v(cm) + half(0.2) + v(sgn)*dv/2)
+bn5b sn5b 0 v = railed() ? bottom() : (late() ? lv1 + 0.1 - v(dn)/2 : v(cm) - half(0.2) - v(sgn)*dv/2)
+bp6a sp6a 0 v = railed() ? top() : (late() ? lv2 + 0.1 + v(dn)/2 : v(cm) + half(0.3) + v(sgn)*dv/2)
+bn6a sn6a 0 v = railed() ? bottom() : (late() ? lv2 + 0.1 - v(dn)/2 : v(cm) - half(0.3) - v(sgn)*dv/2)
+bp6b sp6b 0 v = railed() ? top() : (late() ? lv2 - 0.1 : v(cm) - half(0.3))
+bn6b sn6b 0 v = railed() ? bottom() : (late() ? lv2 - 0.1 : v(cm) + half(0.3))
+bp7a sp7a 0 v = railed() ? top() : (late() ? lv3 - 0.075 : v(cm) - half(0.45))
+bn7a sn7a 0 v = railed() ? bottom() : (late() ? lv3 - 0.075 : v(cm) + half(0.45))
+bp7b sp7b 0 v = railed() ? top() : (late() ? lv3 + 0.075 + v(dn)/2 : v(cm) + half(0.45) + v(sgn)*dv/2)
+bn7b sn7b 0 v = railed() ? bottom() : (late() ? lv3 + 0.075 - v(dn)/2 : v(cm) - half(0.45) - v(sgn)*dv/2)
 xnp4a sp4a p4a_node ring_node
 xnn4a sn4a n4a ring_node
 xnp4b sp4b p4b ring_node
@@ -160,7 +183,7 @@ print cin_ff
 
 save clk_src clk_en q0 q1 q2 q3 q4 q5 q6 q7 d0 d1 d2 d3 d4 d5 d6 d7
 + l0 l1 l2 l3 l4 l5 l6 l7 sp0 p0 sn0 n0 i(vsa) i(vck)
-tran 2p 205n 0 10p
+tran 2p 269n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata comparator.txt clk_src clk_en q0 q1 q2 q3 q4 q5 q6 q7 d0 d1 d2 d3 d4 d5 d6 d7

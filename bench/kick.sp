@@ -24,10 +24,10 @@ vph3 phi3 0 {vdd}
 vph7 phi7 0 0
 
 * comparators as wired in the analog top
-xsa0 vdd_sa 0 clk_sa clk_sa_b clk_en phi0 phi4 phi0 phi4 cmp0 ikaringmod_sa
-xsa1 vdd_sa 0 clk_sa clk_sa_b clk_en phi1 phi5 phi1 phi5 cmp1 ikaringmod_sa
-xsa2 vdd_sa 0 clk_sa clk_sa_b clk_en phi2 phi6 phi2 phi6 cmp2 ikaringmod_sa
-xsa3 vdd_sa 0 clk_sa clk_sa_b clk_en phi3 phi7 phi3 phi7 cmp3 ikaringmod_sa
+xsa0 vdd_sa 0 clk_sa clk_sa_b clk_en phi0 phi4 cmp0 ikaringmod_sa_edge
+xsa1 vdd_sa 0 clk_sa clk_sa_b clk_en phi1 phi5 cmp1 ikaringmod_sa_edge
+xsa2 vdd_sa 0 clk_sa clk_sa_b clk_en phi2 phi6 cmp2 ikaringmod_sa_edge
+xsa3 vdd_sa 0 clk_sa clk_sa_b clk_en phi3 phi7 cmp3 ikaringmod_sa_edge
 xsa4 vdd_sa 0 clk_sa clk_sa_b clk_en phi0 phi4 phi1 phi5 cmp4 ikaringmod_sa
 xsa5 vdd_sa 0 clk_sa clk_sa_b clk_en phi1 phi5 phi2 phi6 cmp5 ikaringmod_sa
 xsa6 vdd_sa 0 clk_sa clk_sa_b clk_en phi2 phi6 phi3 phi7 cmp6 ikaringmod_sa

@@ -40,10 +40,10 @@ cwvtp_cg vtp_cg 0 20f
 xcvin vin 0 cap_cmim w=25.8u l=25.8u
 xring vdd 0 vin vtp run phi0 phi1 phi2 phi3 phi4 phi5 phi6 phi7 ikaringmod_ring
 xclk vdd 0 clk clk_en clk_sa clk_sa_b ikaringmod_clkbuf
-xsa0 vdd 0 clk_sa clk_sa_b clk_en phi0 phi4 phi0 phi4 cmp0 ikaringmod_sa
-xsa1 vdd 0 clk_sa clk_sa_b clk_en phi1 phi5 phi1 phi5 cmp1 ikaringmod_sa
-xsa2 vdd 0 clk_sa clk_sa_b clk_en phi2 phi6 phi2 phi6 cmp2 ikaringmod_sa
-xsa3 vdd 0 clk_sa clk_sa_b clk_en phi3 phi7 phi3 phi7 cmp3 ikaringmod_sa
+xsa0 vdd 0 clk_sa clk_sa_b clk_en phi0 phi4 cmp0 ikaringmod_sa_edge
+xsa1 vdd 0 clk_sa clk_sa_b clk_en phi1 phi5 cmp1 ikaringmod_sa_edge
+xsa2 vdd 0 clk_sa clk_sa_b clk_en phi2 phi6 cmp2 ikaringmod_sa_edge
+xsa3 vdd 0 clk_sa clk_sa_b clk_en phi3 phi7 cmp3 ikaringmod_sa_edge
 xsa4 vdd 0 clk_sa clk_sa_b clk_en phi0 phi4 phi1 phi5 cmp4 ikaringmod_sa
 xsa5 vdd 0 clk_sa clk_sa_b clk_en phi1 phi5 phi2 phi6 cmp5 ikaringmod_sa
 xsa6 vdd 0 clk_sa clk_sa_b clk_en phi2 phi6 phi3 phi7 cmp6 ikaringmod_sa

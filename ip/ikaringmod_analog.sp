@@ -22,10 +22,10 @@ xclk vdd vss clk clk_en clk_sa clk_sa_b ikaringmod_clkbuf
 * 0 to 3 decide at the stage edges, 4 to 7 midway between them. Every
 * phase drives four comparator gates on three comparators, so the loads are
 * equal without dummy comparators.
-xsa0 vdd vss clk_sa clk_sa_b clk_en phi0 phi4 phi0 phi4 cmp0 ikaringmod_sa
-xsa1 vdd vss clk_sa clk_sa_b clk_en phi1 phi5 phi1 phi5 cmp1 ikaringmod_sa
-xsa2 vdd vss clk_sa clk_sa_b clk_en phi2 phi6 phi2 phi6 cmp2 ikaringmod_sa
-xsa3 vdd vss clk_sa clk_sa_b clk_en phi3 phi7 phi3 phi7 cmp3 ikaringmod_sa
+xsa0 vdd vss clk_sa clk_sa_b clk_en phi0 phi4 cmp0 ikaringmod_sa_edge
+xsa1 vdd vss clk_sa clk_sa_b clk_en phi1 phi5 cmp1 ikaringmod_sa_edge
+xsa2 vdd vss clk_sa clk_sa_b clk_en phi2 phi6 cmp2 ikaringmod_sa_edge
+xsa3 vdd vss clk_sa clk_sa_b clk_en phi3 phi7 cmp3 ikaringmod_sa_edge
 xsa4 vdd vss clk_sa clk_sa_b clk_en phi0 phi4 phi1 phi5 cmp4 ikaringmod_sa
 xsa5 vdd vss clk_sa clk_sa_b clk_en phi1 phi5 phi2 phi6 cmp5 ikaringmod_sa
 xsa6 vdd vss clk_sa clk_sa_b clk_en phi2 phi6 phi3 phi7 cmp6 ikaringmod_sa

@@ -43,13 +43,15 @@ xdn2n clk_sa inn2 dtail_n vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps
 * pMOS copies: sources held high in reset, drains pulled low while deciding
 * The drains rise in reset only through a copy that conducts, as rise_p and
 * rise_n do while deciding. Drains on a clock left an offset above vdd - |Vtp|.
+* All copies share one drain node. With one drain a side, the drain of the
+* copy whose input had been high stayed low through reset, and the next
+* edge kicked the pins 3 mV apart against a 1 mV input.
 xdpt dtail_p clk_sa vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdp1p drise_p inp1 dtail_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.68u pd=1.28u
-xdp2p drise_p inp2 dtail_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.68u pd=1.28u
-xdp1n drise_n inn1 dtail_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.68u pd=1.28u
-xdp2n drise_n inn2 dtail_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.68u pd=1.28u
-xdrp drise_p clk_sa vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdrn drise_n clk_sa vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xdp1p drise inp1 dtail_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.68u pd=1.28u
+xdp2p drise inp2 dtail_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.68u pd=1.28u
+xdp1n drise inn1 dtail_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.68u pd=1.28u
+xdp2n drise inn2 dtail_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.68u pd=1.28u
+xdr drise clk_sa vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * latch, held low by clk_sa_b until the falling nodes turn its pull-ups on
 * The cross-coupled pMOS sit at the supply end. Below them, mid_p and
@@ -73,10 +75,10 @@ xr1 reset_b out_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.2
 xr2 reset_b out_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * equal NAND gates, reset side held high while clk_en is low
+* The set side is a plain inverter of the same devices; the stack's second
+* device only made its pull-down match and loads neither set_b nor reset_b.
 xs3 set set_b vdd vdd sg13_lv_pmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xs4 set vdd vdd vdd sg13_lv_pmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xs5 set set_b set_x vss sg13_lv_nmos w=0.2u l=0.13u as=0.038p ad=0.068p ps=0.58u pd=1.08u
-xs6 set_x vdd vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.038p ps=1.08u pd=0.58u
+xs5 set set_b vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xr3 reset reset_b vdd vdd sg13_lv_pmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xr4 reset clk_en vdd vdd sg13_lv_pmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xr5 reset reset_b reset_x vss sg13_lv_nmos w=0.2u l=0.13u as=0.038p ad=0.068p ps=0.58u pd=1.08u

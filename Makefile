@@ -15,7 +15,7 @@ LOGIC_RTL := $(addprefix $(ROOT)/rtl/, \
 	ikaringmod_logic.sv \
 	ikaringmod_logic_cosim.sv)
 
-.PHONY: all logic clean-logic test convert stage-sweep map kick
+.PHONY: all logic clean-logic test convert stage-sweep map kick strongarm
 
 all: logic
 
@@ -65,3 +65,11 @@ KICK_OUT ?= runs/kick
 kick:
 	cd $(ROOT) && signoff sim signoff/ikaringmod.toml kick --corner tt,slow,fast --at level=0.5,0.6,0.7 \
 		-j 2 --out $(KICK_OUT)
+
+# nMOS- and pMOS-input StrongARM beside the double-tail at slow, 1 mV at the
+# ends of the crossing range
+STRONGARM_OUT ?= runs/strongarm
+
+strongarm:
+	cd $(ROOT) && signoff sim signoff/ikaringmod.toml strongarm --corner slow --at level=0.5,0.71 \
+		-j 2 --out $(STRONGARM_OUT)

@@ -341,6 +341,8 @@ NOR SR latch, so the SR latch's state never loads the latch. The reset-side
 NAND takes clk_en, so q is low while clk_en is low. The clock buffer is a
 NAND2 of clk and clk_en and one 6/3 um inverter, 96, 136 and 75 ps at tt,
 slow and fast.
+It now gives clk_sa_b too, through a transmission gate and a 3/1.5 um
+inverter (section 'Comparator clock pair').
 
 ``signoff sim ... comparator``, as first built: at tt, slow and fast it decides 1 mV of
 either sign after either previous decision at every level from 0.1 V to
@@ -468,6 +470,292 @@ common-mode kick through the bench's 3 kohm fell from 72 to 28 mV at tt.
 before); linearity 0.64% of span at 0 C and 1.56% at 105 C (1.36% and
 2.17% before); span 111.3 and 94.2 MHz (124.9 and 109.9 MHz before), since
 the copies double the gate load the ring sees.
+
+Comparator clock pair
+---------------------
+
+The kickback copies switch while the pairs they copy switch the other
+way, so they need the complement of clk_sa. Each comparator used to make
+it with a local inverter, which lagged clk_sa by 64 to 128 ps. The clock
+buffer now gives both clocks, each one inverting stage from clk: clk_sa
+from the NAND of clk and clk_en as before, and clk_sa_b from a
+transmission gate that passes clk while clk_en is high (held low
+otherwise) and an inverter of half the true driver's size, since clk_sa_b
+carries about half the gate load. The comparators lose their two inverter
+devices and take clk_sa_b as a port:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports
+   * - ikaringmod_clkbuf
+     - vdd vss clk clk_en clk_sa clk_sa_b
+   * - ikaringmod_sa
+     - vdd vss clk_sa clk_sa_b clk_en inp1 inn1 inp2 inn2 q
+   * - ikaringmod_sa_edge
+     - vdd vss clk_sa clk_sa_b clk_en inp inn q
+
+The transmission gate's pMOS carries both edges. We swept its size and the
+complement driver's in scratch copies of the kick deck at tt (complement
+driver 1.6 to 3 um, nMOS 0.15 to 1.5 um) and kept 1 um and 0.15 um with a
+3/1.5 um driver. ``make kick`` (``signoff sim ... kick``, eight comparators
+on the clock buffer, the eight phases held at DC by ideal sources, phases
+0 and 4 at the level and 5 mV apart, the others at the rails) then gives,
+at level 0.6 V (schematic, run kick_final of commit 7c9d4fc against the
+same deck on the circuit of 93ceb29):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - complement behind clk_sa at mid-supply, rising and falling clock (ps)
+     - 20-80% edges clk_sa, clk_sa_b, rising clock (ps)
+     - falling clock (ps)
+   * - tt, local inverter
+     - 67.8, 64.4
+     - 115.8, 48.6
+     - 75.6, 52.1
+   * - tt, clock pair
+     - -4.9, -15.7
+     - 70.7, 59.7
+     - 62.1, 76.1
+   * - slow, local inverter
+     - 126.9, 107.7
+     - 167.1, 64.7
+     - 106.8, 68.7
+   * - slow, clock pair
+     - -0.4, -12.2
+     - 95.9, 86.1
+     - 95.4, 103.6
+   * - fast, local inverter
+     - 41.4, 45.0
+     - 83.9, 41.6
+     - 65.2, 43.9
+   * - fast, clock pair
+     - -6.0, -17.0
+     - 58.1, 51.5
+     - 48.9, 65.0
+
+The same runs integrate the current of each phase source. The net charge
+is what a node receives from the comparators over the half period after
+an edge (the period's total is under 0.001 fC everywhere), and the peak is
+the largest running charge within 0.6 ns of the rising edge, which shows
+how far the copies' charge lags or leads the pairs' (positive when the
+comparators push charge into the node):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, level
+     - crossing node net, before / after (fC)
+     - crossing node peak, before / after (fC)
+     - node at vdd net, before / after (fC)
+     - node at vss net, before / after (fC)
+   * - tt, 0.5 V
+     - 0.016 / 0.017
+     - 1.28 / 1.53
+     - 0.023 / -0.300
+     - 0.869 / 0.874
+   * - tt, 0.7 V
+     - 0.005 / 0.011
+     - 1.53 / 1.87
+     - 0.015 / -0.304
+     - 0.868 / 0.873
+   * - slow, 0.5 V
+     - -0.033 / -0.025
+     - 1.28 / 1.44
+     - -0.017 / -0.303
+     - 0.783 / 0.786
+   * - slow, 0.6 V
+     - -0.054 / -0.182
+     - 1.39 / 1.58
+     - 0.004 / -0.406
+     - 0.783 / 0.787
+   * - slow, 0.7 V
+     - -0.023 / -0.180
+     - 1.51 / 1.75
+     - 0.010 / -0.427
+     - 0.783 / 0.787
+   * - fast, 0.5 V
+     - 0.017 / 0.018
+     - 1.27 / 1.56
+     - 0.019 / -0.325
+     - 0.942 / 0.948
+   * - fast, 0.7 V
+     - 0.018 / 0.019
+     - 1.56 / 1.91
+     - 0.019 / -0.325
+     - 0.942 / 0.948
+
+The clock pair did not balance the copies in time. The peak grew by 12 to
+23% at every corner and level, and the falling-edge peak (not in the
+table) from -1.3 to -2.4 fC to -1.9 to -3.1 fC. The pairs switch through
+their tail nodes, which xnt and xpt have to pull across, while the copies
+switch on the clocks themselves (the nMOS copies' drains are clk_sa), so
+the copies lead the pairs by the tails' delay. The inverter's lag had
+covered part of it. The changes in the net charge at the vdd node and at
+slow come from the pMOS copies' shared drain (next section), not from the
+clock pair, whose own run (kick_after, the clock pair with separate drains)
+kept the net within 0.01 fC of before everywhere. Whether the larger peak
+widens the lock zones is for the lock bench to show. Copies that switch
+through tail nodes of their own, sized like xnt and xpt, would be the next
+thing to try.
+
+``signoff sim ... comparator`` with the clock pair alone (run step1 of
+commit 5b8ea84): 0.647, 1.596 and 0.409 ns at tt, slow and fast, no wrong
+decision in 248 cases a corner, none cleared, 134.8 uW at tt (139.7 before),
+and 35.7 mV of common-mode kick at the bench's 3 kohm at tt (28.1 before).
+
+Comparator cases after large inputs
+-----------------------------------
+
+The comparator bench now runs a second program from 205 ns, after the
+level sweep and the clear. In sixteen cycles every 1 mV decision follows
+a decision of the other sign or the same sign, taken first at plus or
+minus 0.3 V and then with the inputs at vdd and vss. The stage-edge
+comparators 0 to 3 sit at 0.40, 0.49, 0.58 and 0.67 of vdd (0.43 to 0.72 V
+at slow, 0.48 to 0.80 V at tt, 0.53 to 0.88 V at fast), which spans where
+the phases cross in the tune runs. The interpolating comparators 4 to 7
+sit at the same levels with their two pairs' common modes 0.1, 0.2, 0.2 and
+0.15 V apart, the 1 mV on one pair and no difference on the other. The
+figures ``large_program_cases``, ``large_program_wrong`` and
+``large_program_decide_ns`` report this program alone, and its cases count
+in decide_ns and wrong_decisions. The kick figures stay on the level
+sweep.
+
+``signoff sim ... comparator --corner tt,slow,fast`` on commit 7c9d4fc
+(run final, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - decide_ns (level sweep alone)
+     - wrong of 376
+     - cleared
+     - power (uW)
+     - kick at 3 kohm (mV)
+   * - tt
+     - 0.646 (0.642)
+     - 0
+     - 0
+     - 134.6
+     - 35.8
+   * - slow
+     - 1.696 (1.589)
+     - 0
+     - 0
+     - 96.1
+     - 25.8
+   * - fast
+     - 0.405 (0.405)
+     - 0
+     - 0
+     - 195.5
+     - 40.3
+
+The latest decision at slow is a 1 mV after 0.3 V of the other sign at
+0.53 V, 0.1 ns later than the latest in the level sweep, which leaves
+0.10 ns of the 1.8 ns.
+
+Failures met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - 1 mV after 0.3 V of the other sign decided wrong at 0.80 V at tt, both signs (run step2)
+     - Each side's pMOS copies had a drain of their own, and the copy of an input near 0.95 V hardly conducts in reset. Its drain reached 0.59 V by the next edge against 1.20 V on the other side, and the edge kicked the pins from +0.67 to -2.26 mV in 0.2 ns (scratch run of one comparator with its inner nodes).
+     - One drain node for all four pMOS copies, with one 0.3 um pull-down.
+   * - 1 mV on one pair decided wrong in one sign in every interpolating comparator at tt and slow (runs step2 and cut1), with the pairs 0.1 to 0.2 V apart and each pair 0.1 or 0.3 V apart in its own inputs, opposite to the other
+     - The pairs' transconductances differ at different common modes, so the comparator weighs the two differences unequally and its threshold moves by more than 1 mV.
+     - None in the circuit. This shifts the decision phase rather than making an error, so the bench drives the pairs apart with no difference of their own, and the weighted threshold is left to the decision phases of the tune bench.
+
+Comparator device count
+-----------------------
+
+The stage-edge comparators 0 to 3 take the same phase on both pins of a
+side, so each pair of input devices is one device of m=2 in their own cell,
+ikaringmod_sa_edge, with the same gate load on every phase. The set-side
+NAND gate held a pMOS that never turns on and an nMOS that never turns off,
+only to match the reset side; it is an inverter now, since those devices
+load neither set_b nor reset_b. The pMOS copies share one drain and one
+pull-down (previous section). Devices, each cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - 93ceb29
+     - 7c9d4fc
+   * - interpolating comparator (ikaringmod_sa)
+     - 58
+     - 53
+   * - stage-edge comparator (ikaringmod_sa_edge)
+     - 58
+     - 45
+   * - clock buffer
+     - 6
+     - 13
+   * - eight comparators and the clock buffer
+     - 470
+     - 405
+
+CPU of one ``signoff sim ... comparator --corner tt`` run, one thread,
+with other jobs sharing the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit and program
+     - CPU (s)
+   * - 93ceb29, level sweep (205 ns)
+     - 174.7
+   * - 7c9d4fc, the same level sweep
+     - 134.3
+   * - 7c9d4fc, level sweep and large-input program (269 ns)
+     - 163.3
+
+The old program costs 23% less on the new circuit, and the bench with the
+large-input program, 31% longer, still costs 7% less than before. No whole-circuit run
+was repeated, so the cost of a converting microsecond after the cut is not
+measured; the comparators are now 392 of about 530 devices.
+
+StrongARM evidence
+------------------
+
+``make strongarm`` (``signoff sim ... strongarm --corner slow --at
+level=0.5,0.71``) puts an nMOS-input and a pMOS-input StrongARM beside a
+stage-edge double-tail on the clock buffer, each on its own ring nodes,
+with the comparator bench's 1 mV of signs + - - + + - - + +. Each
+StrongARM has two 0.9 um input devices a side, the nMOS and pMOS pair
+width that every pin of the double-tail drives, a 1.8 um tail, the
+double-tail's latch sizes and its output chain. Nine decisions a level at
+slow (schematic, run strongarm_final of commit 7c9d4fc):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator
+     - 0.50 V
+     - 0.71 V
+   * - double-tail
+     - 1.533 ns, no wrong decision
+     - 1.121 ns, no wrong decision
+   * - nMOS-input StrongARM
+     - 5 wrong, q never moves
+     - 1.083 ns, no wrong decision
+   * - pMOS-input StrongARM
+     - 1.844 ns, no wrong decision
+     - 5 wrong, q never moves
+
+The nMOS StrongARM has too little overdrive to decide at 0.50 V and the
+pMOS one none at 0.71 V. The pMOS StrongARM at 0.50 V also decides after
+the 1.8 ns limit. Neither covers the crossing range alone, which is what
+keeps the double-tail with both preamps.
 
 Tuning linearity in the ring assembly
 -------------------------------------

@@ -13,7 +13,7 @@ from ikaringmod import waves  # noqa: E402
 
 RISE = 9.0e-9       # s, clock source edge of the measured period
 PERIOD = 4.0e-9     # s
-WINDOW = 0.6e-9     # s, after each edge, for the peak
+WINDOW = 0.6e-9     # s, after each edge, for the peak and the moment
 LEAD = 0.1e-9       # s, before each edge
 NODES = {"phi0": "i(vph0)", "phi4": "i(vph4)", "phi1": "i(vph1)", "phi5": "i(vph5)"}
 
@@ -74,6 +74,8 @@ def main():
             early = running[: np.searchsorted(time[time >= edge - LEAD], edge + WINDOW)]
             print(f"{node}_{edge_name}_fc = {1e15 * running[-1]:.4f}")
             print(f"{node}_{edge_name}_peak_fc = {1e15 * early[np.argmax(np.abs(early))]:.4f}")
+            held = time[time >= edge - LEAD][: early.size]
+            print(f"{node}_{edge_name}_moment_fcps = {1e27 * np.trapezoid(early, held):.2f}")
         whole = charge(time, current, RISE - LEAD, RISE - LEAD + PERIOD)
         print(f"{node}_period_fc = {1e15 * whole[-1]:.4f}")
 

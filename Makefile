@@ -15,7 +15,7 @@ LOGIC_RTL := $(addprefix $(ROOT)/rtl/, \
 	ikaringmod_logic.sv \
 	ikaringmod_logic_cosim.sv)
 
-.PHONY: all logic clean-logic test convert stage-sweep map lock
+.PHONY: all logic clean-logic test convert stage-sweep map lock kick strongarm
 
 all: logic
 
@@ -69,3 +69,19 @@ lock:
 	cd $(ROOT) && signoff sim $(MAP_CONFIG) lock --corner $(LOCK_CORNERS) --at vin=$(LOCK_VINS) \
 		-j $(LOCK_JOBS) --out $(LOCK_OUT)
 	cd $(ROOT) && PYTHONPATH=python $(PYTHON) -m ikaringmod.lock $(LOCK_OUT) | tee $(LOCK_OUT)/zones.txt
+
+# charge the held phase nodes take from the comparators at three crossing
+# levels, with the clock pair's skew and edges
+KICK_OUT ?= runs/kick
+
+kick:
+	cd $(ROOT) && signoff sim signoff/ikaringmod.toml kick --corner tt,slow,fast --at level=0.5,0.6,0.7 \
+		-j 2 --out $(KICK_OUT)
+
+# nMOS- and pMOS-input StrongARM beside the double-tail at slow, 1 mV at the
+# ends of the crossing range
+STRONGARM_OUT ?= runs/strongarm
+
+strongarm:
+	cd $(ROOT) && signoff sim signoff/ikaringmod.toml strongarm --corner slow --at level=0.5,0.71 \
+		-j 2 --out $(STRONGARM_OUT)

@@ -4,7 +4,9 @@ ROOT := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 
 IVERILOG    ?= iverilog
 PYTHON      ?= python3
+KLAYOUT     ?= klayout
 LOGIC_BUILD ?= $(ROOT)/build/logic
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 LOGIC_RTL := $(addprefix $(ROOT)/rtl/, \
 	ikaringmod_sequencer.sv \
@@ -15,9 +17,9 @@ LOGIC_RTL := $(addprefix $(ROOT)/rtl/, \
 	ikaringmod_logic.sv \
 	ikaringmod_logic_cosim.sv)
 
-.PHONY: all logic clean-logic test convert stage-sweep map
+.PHONY: all logic layout layout-png clean-logic test convert stage-sweep map
 
-all: logic
+all: logic layout
 
 # Icarus image for ngspice d_cosim (instance and .model lines are in the wrapper)
 logic: $(LOGIC_BUILD)/ikaringmod_logic.vvp
@@ -29,9 +31,20 @@ $(LOGIC_BUILD)/ikaringmod_logic.vvp: $(LOGIC_RTL) $(ROOT)/Makefile
 clean-logic:
 	rm -rf $(LOGIC_BUILD)
 
-# unit tests, the whole sign-off, then what stays open
-test: logic
+# ring drawn from the kit's PCells
+layout: $(ROOT)/build/layout/ikaringmod_ring.gds
+
+$(ROOT)/build/layout/ikaringmod_ring.gds: $(ROOT)/layout/ikaringmod_ring.py
+	cd $(ROOT) && KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/ikaringmod_ring.py
+
+# picture of the drawn ring for the design notes
+layout-png: layout
+	cd $(ROOT) && KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/ikaringmod_ring_png.py
+
+# unit tests, the drawn ring, the whole sign-off, then what stays open
+test: logic layout
 	cd $(ROOT) && $(PYTHON) -m pytest -q
+	cd $(ROOT) && signoff run signoff/ikaringmod_ring.toml
 	cd $(ROOT) && signoff run signoff/ikaringmod.toml
 	@echo "--- signoff/pending"
 	@cat $(ROOT)/signoff/pending

@@ -59,8 +59,6 @@ cw5 phi5 0 6f
 cw6 phi6 0 6f
 cw7 phi7 0 6f
 cwclk clk_sa 0 15f
-cwvin vin 0 20f
-cwvtp vtp 0 20f
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@ ikaringmod ring alone at nine DC inputs, driven by the complement generator
 
 .param vdd=1.2
 
-* as in the tune bench: reltol 1e-3 and trapezoidal
+* as in the tune bench: reltol 1e-3 and trapezoidal, here with a 100 ps step limit
 .options reltol=1e-3 method=trap
 
 * supplies and controls
@@ -45,17 +45,19 @@ set wr_singlescale
 set wr_vecnames
 
 * Each input starts from its own operating point with the ring in reset.
-* Periods are counted from 30 ns after release, and there is time for six
-* periods at 85% of a line from 15.6 MHz at 0.5 V rising by 210 MHz/V.
+* Periods are counted from 25 ns after release, and there is time for five
+* periods at 90% of a line from 12 MHz at 0.5 V rising by 125 MHz/V, which
+* lies below the extracted ring at every corner (slow at 0 C starts at
+* 12.9 MHz, slow at 105 C rises by 124 MHz/V).
 let vins = vector(9) * 0.05 + 0.5
-let lowest = 0.85 * (15.6e6 + 210e6 * (vins - 0.5))
-let stops = 42n + 6 / lowest
+let lowest = 0.9 * (12e6 + 125e6 * (vins - 0.5))
+let stops = 33n + 5 / lowest
 foreach point 0 1 2 3 4 5 6 7 8
   let vin_now = vins[$point]
   let stop_now = stops[$point]
   alter vin dc = $&vin_now
   save phi0 phi4 vtp
-  tran 20p $&stop_now 0 50p
+  tran 20p $&stop_now 0 100p
   wrdata ring_{$point}.txt phi0 phi4 vtp
   echo "ring point $point vin $&vin_now"
   destroy all

@@ -32,7 +32,10 @@ xsa6 vdd vss clk_sa clk_en phi2 phi6 phi3 phi7 cmp6 ikaringmod_sa
 xsa7 vdd vss clk_sa clk_en phi3 phi7 phi4 phi0 cmp7 ikaringmod_sa
 
 * estimated wire loads
-* phases about 60 um each to the comparator row, 0.1 fF/um
+* The ring is drawn and extracted, so only the routes that leave it stay.
+* The comparator row lies along the drawn ring (126 um of stages), and each
+* phase runs from its stage's output track to its three comparators, about
+* 60 um at 0.1 fF/um.
 cw0 phi0 vss 6f
 cw1 phi1 vss 6f
 cw2 phi2 vss 6f
@@ -43,8 +46,5 @@ cw6 phi6 vss 6f
 cw7 phi7 vss 6f
 * comparator clock along the row, about 150 um
 cwclk clk_sa vss 15f
-* tuning lines across the four stages, about 200 um each
-cwvin vin vss 20f
-cwvtp vtp vss 20f
 
 .ends

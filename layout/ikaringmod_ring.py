@@ -36,12 +36,12 @@ SPARE = 2.5
 # horizontal Metal3 tracks of the upper half, by height in um
 # Gates reach the tracks between the device row and the centre line, and
 # sources and drains the ones above the row. The lower half is the mirror.
-IN, RUN, RUNB, VSS_INNER, VDD_INNER, VTN, VTP = 1.0, 1.6, 2.2, 2.8, 3.4, 4.0, 4.6
-ROW = 5.3
-NODES, OUT, VSS, VDD = 6.1, 6.7, 7.3, 7.9
+IN, RUN, RUNB, VSS_INNER, VDD_INNER, VTN, VTP = 1.0, 1.9, 2.5, 3.1, 3.7, 4.3, 4.9
+ROW = 5.6
+NODES, OUT, VSS, VDD = 6.4, 7.3, 8.2, 8.8
 
 # crossover returns, outside the two halves
-RETURN = 9.4
+RETURN = 9.7
 
 # layers
 LAYERS = {

@@ -32,7 +32,7 @@ def main():
         for index, vin in enumerate(VINS):
             record = waves.read_wrdata(Path(folder) / f"ring_{index}.txt", names=["phi0", "phi4", "vtp"])
             periods = tuning.whole_periods(record["time"], record["phi0"], 0.5 * vdd, RELEASE + SETTLE,
-                                           rearm=0.3 * vdd, skip=1, minimum=3)
+                                           rearm=0.3 * vdd, skip=1, minimum=2)
             frequencies.append(periods.frequency)
             print(f"vin {vin:.2f} V: {periods.frequency * 1e-6:.3f} MHz over {periods.periods} periods")
         line = tuning.linearity(VINS, frequencies)

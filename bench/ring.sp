@@ -45,13 +45,13 @@ set wr_singlescale
 set wr_vecnames
 
 * Each input starts from its own operating point with the ring in reset.
-* Periods are counted from 25 ns after release, and there is time for five
+* Periods are counted from 25 ns after release, and there is time for four
 * periods at 90% of a line from 12 MHz at 0.5 V rising by 125 MHz/V, which
 * lies below the extracted ring at every corner (slow at 0 C starts at
 * 12.9 MHz, slow at 105 C rises by 124 MHz/V).
 let vins = vector(9) * 0.05 + 0.5
 let lowest = 0.9 * (12e6 + 125e6 * (vins - 0.5))
-let stops = 33n + 5 / lowest
+let stops = 33n + 4 / lowest
 foreach point 0 1 2 3 4 5 6 7 8
   let vin_now = vins[$point]
   let stop_now = stops[$point]

@@ -20,7 +20,7 @@ The analog part is hand-written SPICE on sg13_lv devices in `ip/`, the logic is 
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads; no layout is drawn yet, and the model is not built. Each comes from `signoff run signoff/ikaringmod.toml` in `.ci/run` on a clean clone of commit 1a4df79 on 2026-12-23 (verdict SIGNOFF OPEN), whose circuit and benches are this commit's. Rows marked open are listed with their reasons in `signoff/pending`.
+Every figure below is from the schematic with estimated wire loads, from before the ring was drawn, and the model is not built. Each comes from `signoff run signoff/ikaringmod.toml` in `.ci/run` on a clean clone of commit 1a4df79 on 2026-12-23 (verdict SIGNOFF OPEN), whose circuit and benches are this commit's. Rows marked open are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Figure | Where | State |
 |---|---|---|---|---|
@@ -47,7 +47,14 @@ Convert a -3 dBFS 500 kHz sine with the whole circuit on transistors at the typi
 make convert
 ```
 
-Run the tests, the whole sign-off and print what stays open (the command that `.ci/run` calls):
+Draw the ring from the kit's PCells and sign it off alone (DRC, LVS, extraction and the ring_fmax_block row, about 3 minutes on 2 cores):
+
+```
+make layout
+signoff run signoff/ikaringmod_ring.toml -j 2
+```
+
+Run the tests, both sign-offs and print what stays open (the command that `.ci/run` calls):
 
 ```
 make test

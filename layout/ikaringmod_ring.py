@@ -62,14 +62,10 @@ def square(cell, name, x, y, size):
     box(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def device(cell, key, x, y, trans=pya.DTrans.R0):
+def device(cell, key, x, y):
     kind, width, length, fingers = DEVICES[key]
-    if kind == "rppd":
-        params = {"w": width, "l": length}
-    else:
-        params = {"w": width, "l": length, "ng": str(fingers)}
-    pcell = layout.create_cell(kind, "SG13_dev", params)
-    cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(trans, pya.DVector(x, y))))
+    pcell = layout.create_cell(kind, "SG13_dev", {"w": width, "l": length, "ng": str(fingers)})
+    cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(pya.DVector(x, y))))
 
 
 def tap(cell, kind, x, y):

@@ -921,3 +921,305 @@ Not done: the common-law fit stops with "leaves the map" (a grid law at the
 edge of a column is looked up to the nearest k but measured exactly), the
 ring candidate (runs/map/candidate/, falling-edge path w=0.3u l=0.5u, half
 gate rppd, scratch config ready) was not mapped, nine columns were not run.
+
+Drawn ring
+----------
+
+The ring is drawn by ``layout/ikaringmod_ring.py``, a KLayout script that
+places the kit's SG13_dev PCells and draws every wire itself. ``make
+layout`` writes the GDS to build/layout/, and ``make layout-png`` the
+picture in doc/ikaringmod_ring.png. The device sizes are kept in one table
+at the top of the script, matching ``ip/ikaringmod_ring.sp``. The drawn
+ring is the chosen one: the tuning gates sit on the inverter's output with
+no resistor, and a falling-edge path (input nMOS over run nMOS) discharges
+each output beside them. The tuning pMOS is drawn as two fingers of 2 um,
+which LVS takes as the schematic's single 4 um device.
+
+.. image:: ikaringmod_ring.png
+   :width: 800
+
+Floorplan
+~~~~~~~~~
+
+One stage cell is placed four times side by side, all in one orientation,
+at a pitch of 23.1 um. Its two halves are one cell, placed as drawn and
+mirrored about the stage's centre line. Each half is one row of devices in
+signal order: the run and input pMOS with their well tap, the run and input
+nMOS with a substrate tap, the falling-edge path, the tuning and reset pMOS
+with a second well tap, and the tuning and reset nMOS with a second
+substrate tap. Metal3 tracks run along the row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Side of the row
+     - Tracks, from the centre line out
+     - Reached by
+   * - towards the centre line
+     - stage input, run, runb, vss, vdd, vtn, vtp
+     - gates, on Metal2
+   * - away from it
+     - x node, output, vss, vdd
+     - sources, drains and taps, on Metal2
+
+The supply, run and tuning tracks run the full pitch and abut between
+stages, so the tuning lines reach every stage alike. The two halves' copies
+of run, runb, vtn and vtp are joined where one gate's Metal2 runs on
+across the centre line to its mirror image, and the supplies where a tap's
+Metal2 drops through the inner vss or vdd track to its mirror image. A
+half's output drops on Metal2 at the stage's right edge onto the next
+stage's input track, so neighbouring stages connect by abutment. The phase
+tracks have 0.6 um gaps to their neighbours, the others 0.3 um.
+
+The latch pair sits on the centre line at the left of each stage, its two
+devices turned half a turn from each other, and connects to the stage's
+input tracks. Each stage cell therefore holds the latch of the stage before
+it, and the first stage's holds the last stage's across the crossover,
+which LVS sees as the same circuit. The reset gates end on Metal2 under the
+run, runb, vss and vdd lines, and the top cell picks one with a Via2 for
+each gate, so stage 2 starts low on side a with the same stage cell.
+
+The crossover leaves each half of the last stage on its own side, returns
+along the outside of that half on Metal3 (9.7 um from the centre line), and
+comes down to the other side of the first stage on Metal4. The jogs at the
+two ends are mirrored, so both phases have the same length (about 115 um).
+The run buffer sits left of the first stage with its own taps. Every port
+is labelled on Metal3 (30/25) in the top cell. The cell is 103.4 by
+19.7 um (2036 um2).
+
+Extraction and sign-off
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff extract signoff/ikaringmod_ring.toml`` gives these wiring
+capacitances (C only, every coupling counted on both nets; device junctions
+come from the drawn areas):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+   * - phi0, phi1, phi2, phi4, phi5, phi6
+     - 10.8
+   * - phi3, phi7 (the crossover)
+     - 22.6
+   * - x node, each half
+     - 3.5
+   * - vtn, vtp
+     - 64.0, 44.7
+   * - run, runb
+     - 61.2, 74.8
+
+Each phase runs nearly a whole pitch, because the falling-edge path's
+input nMOS has the stage's input on its gate and its output on its drain,
+so the input and output tracks both reach it. The vtp line carries 45 fF of
+wiring against the 20 fF estimate it replaces in the analog top.
+
+``signoff run signoff/ikaringmod_ring.toml -j 2`` runs the kit's DRC and
+LVS and the ring_fmax_block row. The row's bench, ``bench/ring.sp``, drives
+the extracted ring from the schematic bias and complement generator
+through the 1 kohm sources of the tune bench, with the 1 pF input bypass,
+and loads each phase with 17.7 fF: four comparator gates of 2.92 fF each
+and the 6 fF route. The gate figure is the charge that one input of
+``ip/ikaringmod_sa.sp`` draws over a full swing, averaged over ten clock
+periods (``bench/sa_load.sp``, 2.79, 2.92 and 3.02 fF at slow, tt and fast
+on the schematic). Each of the nine inputs starts from its own operating
+point. DRC and LVS pass, and the row is missed at tt and fast. Figures of
+the run (extracted, with the present complement generator):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fmin (MHz)
+     - fmax (MHz)
+     - span (MHz)
+     - linearity (% of span)
+   * - tt 0 C
+     - 85.85
+     - 241.66
+     - 155.81
+     - 3.80
+   * - tt 105 C
+     - 85.16
+     - 220.84
+     - 135.68
+     - 3.07
+   * - slow 0 C
+     - 60.27
+     - 166.62
+     - 106.35
+     - 5.90
+   * - slow 105 C
+     - 61.01
+     - 158.61
+     - 97.61
+     - 4.68
+   * - fast 0 C
+     - 120.24
+     - 326.85
+     - 206.61
+     - 2.90
+   * - fast 105 C
+     - 116.94
+     - 291.40
+     - 174.46
+     - 2.33
+
+The comparators are capacitors here, so these linearity figures carry no
+kickback and are not the tuning_linearity row's. The ring is far above
+225 MHz on the schematic too (162 to 426 MHz at fast and 0 C, ``signoff sim
+signoff/ikaringmod_ring.toml ring --corner fast --at temp=0
+--schematic``), so the row waits for the tuning law that goes with this
+ring, not for the layout.
+
+The extracted ring against the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the ring bench at tt and 27 C (``signoff sim
+signoff/ikaringmod_ring.toml ring --corner tt --at temp=27``, with and
+without ``--schematic``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - fmin (MHz)
+     - fmax (MHz)
+     - span (MHz)
+     - linearity (% of span)
+   * - schematic
+     - 116.37
+     - 310.56
+     - 194.19
+     - 3.93
+   * - extracted
+     - 85.60
+     - 235.83
+     - 150.23
+     - 3.61
+
+The drawn ring runs about a quarter slower than its schematic. The same was
+measured on the first cut's ring, where adding the extracted wiring to the
+schematic as capacitors told the parts apart (ring bench, tt, 27 C): the
+schematic ran at 122.15 MHz, with 8.6 fF on every phase at 95.72 MHz, and
+with 15.4 fF more on phi3 and phi7 at 87.46 MHz, against 91.89 MHz
+extracted. A phase node of the schematic holds only about 30 fF, so the
+phase wiring costs about 22% and the long crossover another 9%. The ring
+must be sized with this wiring, or drawn tighter: most of a phase's wiring
+is the input and output tracks and the Metal2 drops that cross the six
+inner tracks.
+
+Tune bench at tt on the extracted ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the ring's layout key in ``signoff/ikaringmod.toml`` and the ring's
+inner wire estimates gone from the analog top, every bench that includes
+the ring simulates it extracted. ``signoff sim signoff/ikaringmod.toml
+tune --corner tt -j 1`` was run once on each drawn ring (runs/layout/
+tune_tt_first and runs/layout/tune_tt), against the schematic figures of
+the first cut's ring at tt and 0 C from main:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - fmin (MHz)
+     - fmax (MHz)
+     - span (MHz)
+     - linearity (% of span)
+     - decision_dev_deg
+   * - first cut, schematic, 0 C (main)
+     - 24.2
+     - 127.5
+     - 103.3
+     - 0.23
+     -
+   * - first cut, extracted, 0 C
+     - 17.53
+     - 95.14
+     - 77.61
+     - 0.43
+     - 11.4
+   * - first cut, extracted, 105 C
+     - 21.72
+     - 88.02
+     - 66.30
+     - 0.97
+     - 12.4
+   * - chosen ring, extracted, 0 C
+     - 86.31
+     - 249.26
+     - 162.95
+     - 3.33
+     - 14.3
+   * - chosen ring, extracted, 105 C
+     - 85.81
+     - 227.42
+     - 141.61
+     - 2.89
+     - 18.5
+
+On the first cut's ring the layout alone takes a quarter of the span, which
+puts ring_span further out of reach. The chosen ring has the span, but with
+the present complement generator it misses ring_fmax and
+tuning_linearity at tt. The decision phases spread more on the extracted
+rings (no undecided samples), which the heavier crossover phases explain
+in part. Each tune run took about 9 CPU minutes (1093 and 1113 s for the
+two temperatures together).
+
+Failures met
+~~~~~~~~~~~~
+
+* LVS found vdd shorted to run. The reset gates' Metal2 ends carried a
+  Via2 onto the run line inside the half cell, and the top cell added its
+  own pick on top. The half cell now draws no via there.
+* DRC found NBL.a on the well taps, which were 1 by 0.5 um, and pSD.b in
+  the 0.24 um gaps between the pMOS PCells' own pSD. The taps are now
+  1 by 1 um and one pSD covers each group of pMOS.
+* The first crossover returned both phases on Metal4 0.5 um either side of
+  the centre line. They carry opposite phases and coupled 13.5 fF, so the
+  returns were moved outside the halves (0.8 fF left). Metal5 instead of
+  Metal3 for the returns saved only 1.3 fF and was not kept.
+* The first floorplan of the first cut's ring grouped all pMOS in one well
+  and put the latch over the gate resistor, with its wires across both
+  halves. Each phase carried 16.7 fF of wiring and the ring ran at
+  83.5 MHz against the schematic's 122.1 MHz (ring bench, tt, 27 C).
+  Ordering the half by signal, moving the latch onto the input tracks and
+  widening the gaps round the phase tracks brought the phase wiring to
+  8.6 fF and the ring to 91.9 MHz. That layout passed DRC, LVS and the row
+  (65.99 to 117.24 MHz over the corners) and is in the history of
+  ``layout/ikaringmod_ring.py``.
+* While the half was reordered the input nMOS lost its gate contact, which
+  LVS reported as a missing gate on every phase.
+
+Layout fault
+~~~~~~~~~~~~
+
+``tests/faults/ring_crossover_exchanged.patch`` lands both crossover
+returns on their own side, the slip of exchanging the two arriving wires,
+so the last stage feeds the first without the inversion. It is planted by
+``signoff run signoff/ikaringmod_ring.toml`` (entry crossover_exchanged,
+built with ``make layout``) and caught by LVS, which finds the first
+stage's inputs exchanged.
+
+CPU
+~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU
+   * - ``make layout`` (KLayout, PCells)
+     - 2 s
+   * - DRC, kit deck
+     - 8 to 10 s
+   * - LVS and extraction
+     - 1 to 3 s each
+   * - ring bench, one corner and temperature
+     - 33 to 44 s
+   * - ``signoff run signoff/ikaringmod_ring.toml -j 2``, whole
+     - 246 s (129 s of wall time)
+   * - comparator load bench, three corners
+     - 23 s

@@ -1116,9 +1116,9 @@ Tune bench at tt on the extracted ring
 With the ring's layout key in ``signoff/ikaringmod.toml`` and the ring's
 inner wire estimates gone from the analog top, every bench that includes
 the ring simulates it extracted. ``signoff sim signoff/ikaringmod.toml
-tune --corner tt -j 1`` was run once on each drawn ring (runs/layout/
-tune_tt_first and runs/layout/tune_tt), against the schematic figures of
-the first cut's ring at tt and 0 C from main:
+tune --corner tt -j 1`` was run once on each drawn ring (folders
+runs/layout/tune_tt_first and runs/layout/tune_tt), against the schematic
+figures of the first cut's ring at tt and 0 C from main:
 
 .. list-table::
    :header-rows: 1

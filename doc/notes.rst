@@ -1013,7 +1013,11 @@ come from the drawn areas):
 Each phase runs nearly a whole pitch, because the falling-edge path's
 input nMOS has the stage's input on its gate and its output on its drain,
 so the input and output tracks both reach it. The vtp line carries 45 fF of
-wiring against the 20 fF estimate it replaces in the analog top.
+wiring against the 20 fF estimate it replaces in the analog top. The
+complement generator's rows still hold with the extracted ring as its load
+(``signoff sim signoff/ikaringmod.toml cg_loop --corner tt,slow,fast``:
+phase margin 66.4 to 75.7 deg, DC loop gain 37.46 to 46.12 dB, 22 s of CPU
+for the twelve runs).
 
 ``signoff run signoff/ikaringmod_ring.toml -j 2`` runs the kit's DRC and
 LVS and the ring_fmax_block row. The row's bench, ``bench/ring.sp``, drives
@@ -1022,8 +1026,9 @@ through the 1 kohm sources of the tune bench, with the 1 pF input bypass,
 and loads each phase with 17.7 fF: four comparator gates of 2.92 fF each
 and the 6 fF route. The gate figure is the charge that one input of
 ``ip/ikaringmod_sa.sp`` draws over a full swing, averaged over ten clock
-periods (``bench/sa_load.sp``, 2.79, 2.92 and 3.02 fF at slow, tt and fast
-on the schematic). Each of the nine inputs starts from its own operating
+periods (``signoff sim signoff/ikaringmod.toml sa_load --corner
+tt,slow,fast``, 2.79, 2.92 and 3.02 fF at slow, tt and fast on the
+schematic). Each of the nine inputs starts from its own operating
 point. DRC and LVS pass, and the row is missed at tt and fast. Figures of
 the run (extracted, with the present complement generator):
 

@@ -542,7 +542,8 @@ is what a node receives from the comparators over the half period after
 an edge (the period's total is under 0.001 fC everywhere), and the peak is
 the largest running charge within 0.6 ns of the rising edge, which shows
 how far the copies' charge lags or leads the pairs' (positive when the
-comparators push charge into the node):
+comparators push charge into the node). The deck also prints the running
+charge integrated over the same 0.6 ns, its first moment in fC ps:
 
 .. list-table::
    :header-rows: 1
@@ -756,6 +757,82 @@ The nMOS StrongARM has too little overdrive to decide at 0.50 V and the
 pMOS one none at 0.71 V. The pMOS StrongARM at 0.50 V also decides after
 the 1.8 ns limit. Neither covers the crossing range alone, which is what
 keeps the double-tail with both preamps.
+
+Comparator changes in the ring assembly
+---------------------------------------
+
+``signoff sim ... tune --corner tt --at temp=0`` on each step, the later
+ones on scratch copies of the circuit (schematic, one run each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - lowest to highest (MHz)
+     - linearity (% of span)
+     - decision deviation (deg)
+     - decision mismatches
+     - locked points
+   * - 93ceb29, local inverters
+     - 24.22-127.49
+     - 0.232
+     - 6.68
+     - 2
+     - 0
+   * - clock pair (5b8ea84)
+     - 24.22-127.49
+     - 0.224
+     - 6.27
+     - 3
+     - 0
+   * - clock pair and the pMOS copies' shared drain
+     - 24.52-128.63
+     - 0.416
+     - 8.01
+     - 9
+     - 0
+   * - 7c9d4fc, also the stage-edge cell and the set-side inverter
+     - 24.52-128.63
+     - 0.416
+     - 8.01
+     - 9
+     - 0
+   * - as 7c9d4fc, nMOS copies' drain through 6 um of rhigh, 0.45 um xdpt
+     - 24.40-128.48
+     - 0.433
+     - 7.16
+     - 8
+     - 0
+
+At slow and 0 C (same bench, ``--corner slow --at temp=0``) the clock
+pair alone gives 18.76-96.19 MHz, 1.068% of span, 7.23 degrees and 20
+mismatches, and 7c9d4fc gives 18.99-97.22 MHz, 0.883%, 7.61 degrees and 13
+mismatches, with no locked point in either.
+
+The stage-edge cell and the set-side inverter leave every figure exactly
+as it was, as they should. The shared drain of the pMOS copies costs 0.19%
+of span at tt and 0 C and gains 0.19% at slow and 0 C. It moves the net charge a node takes at high levels
+(from 0.02 to -0.30 fC an edge at the vdd node, and from -0.05 to
+-0.18 fC at 0.6 and 0.7 V at slow), so the ring's pull now varies with the
+input. The separate drains had balanced that by rising only partway
+through reset, which is the same slow settling that kept the last
+decision, so we kept the shared drain and its correct decisions. The
+other corners and temperatures were not rerun. A
+balance at high levels without that memory is still to be found.
+
+The last row is a recorded attempt at the copies' timing. A resistor
+between clk_sa and the nMOS copies' drains delays the copies by its RC.
+In scratch runs of one comparator with each device group on its own
+source (tt, 0.6 V) the nMOS copies led their pairs by 84 ps at the rising
+clock and 68 ps at the falling one, and the pMOS copies led by 150 ps and
+lagged by 128 ps. An ideal 50 kohm brought the nMOS copies to within 30 ps
+at both edges, while resizing xdr and xdpt moved the pMOS copies by at most
+62 ps. With 6 um of
+rhigh the crossing node's peak fell from 1.58 to 1.72 fC to 0.61 to
+0.93 fC at the rising edge and from 1.91 to 3.09 fC to 1.19 to 2.33 fC at
+the falling one (kick runs at 0.6 V, three corners), but the node at vdd
+took a larger moment (-250 to -370 against -66 to 83 fC ps), and the
+tuning curve did not straighten, so the resistor was not kept.
 
 Tuning linearity in the ring assembly
 -------------------------------------

@@ -817,8 +817,17 @@ of span at tt and 0 C and gains 0.19% at slow and 0 C. It moves the net charge a
 input. The separate drains had balanced that by rising only partway
 through reset, which is the same slow settling that kept the last
 decision, so we kept the shared drain and its correct decisions. The
-other corners and temperatures were not rerun. A
-balance at high levels without that memory is still to be found.
+other corners and temperatures were not rerun. A balance at high levels
+without that memory is still to be found.
+
+Whole-circuit runs of 7c9d4fc (schematic): ``signoff sim ... wakeup
+--corner tt --at vin=0.9`` wakes in 285.1 ns with a first word 0.002% of
+full scale off and 0.2415 mW, and settles at 8.0645 states a clock, where
+the circuit of 1a4df79 sat at exactly 8.000, held at 125 MHz. The run took
+619 CPU seconds for 1.5 us with other jobs sharing the machine, so it does
+not show the cut's saving against the 7.9 to 10.4 minutes of the CI run.
+``signoff sim ... powerdown --corner fast`` gives 0.598 uA (0.623 uA
+before) in 120 CPU seconds.
 
 The last row is a recorded attempt at the copies' timing. A resistor
 between clk_sa and the nMOS copies' drains delays the copies by its RC.

@@ -32,10 +32,12 @@ xsa6 vdd vss clk_sa clk_sa_b clk_en phi2 phi6 phi3 phi7 cmp6 ikaringmod_sa
 xsa7 vdd vss clk_sa clk_sa_b clk_en phi3 phi7 phi4 phi0 cmp7 ikaringmod_sa
 
 * estimated wire loads
-* The ring is drawn and extracted, so only the routes that leave it stay.
-* The comparator row lies along the drawn ring (126 um of stages), and each
-* phase runs from its stage's output track to its three comparators, about
-* 60 um at 0.1 fF/um.
+* The models configuration still simulates the ring's schematic (its
+* extracted wiring slows it by about a quarter, design notes 'Drawn ring'),
+* so the tuning lines keep their estimates. The phase routes leave the
+* ring: the comparator row lies along the drawn ring (126 um of stages),
+* and each phase runs from its stage's output track to its three
+* comparators, about 60 um at 0.1 fF/um.
 cw0 phi0 vss 6f
 cw1 phi1 vss 6f
 cw2 phi2 vss 6f
@@ -47,5 +49,8 @@ cw7 phi7 vss 6f
 * comparator clocks along the row, about 150 um each
 cwclk clk_sa vss 15f
 cwclkb clk_sa_b vss 15f
+* tuning lines across the four stages, about 200 um each
+cwvin vin vss 20f
+cwvtp vtp vss 20f
 
 .ends

@@ -14,19 +14,12 @@ xni x in n1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.095p ad=0.17p ps=0.88u pd=1.68u
 xnr n1 run vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.095p ps=1.68u pd=0.88u
 
 * tuning gate
-* No degeneration: with the falling edge off the gate, the drive of the
-* inverter and gate is what bends the top of the curve at slow, so every
-* ohm in series is taken out.
-xtn out vtn x vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 3.6 kohm of degeneration takes most of the bow out of the pMOS share
+xrs x gate vss rppd w=0.5u l=7u
+* small nMOS: it carries the falling edge but bows the curve above threshold
+xtn out vtn gate vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * pMOS dominant, minimum length for the most linear drive
-xtp out vtp x vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* falling-edge path beside the gate
-* It discharges the output straight from the input, so the fall no longer
-* rests on the gate nMOS and the slow corner's top rises from 116 to about
-* 240 MHz. Quarter length, so that its own drive adds little to the span.
-xfn out in f1 vss sg13_lv_nmos w=0.6u l=0.25u as=0.2p ad=0.2p ps=1.88u pd=1.88u
-xfr f1 run vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+xtp out vtp gate vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * reset pair
 xrn out rsn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u

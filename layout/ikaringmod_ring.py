@@ -20,10 +20,9 @@ DEVICES = {
     "pi": ("pmos", "1u", "0.13u", 1),
     "ni": ("nmos", "0.5u", "0.13u", 1),
     "nr": ("nmos", "0.5u", "0.13u", 1),
+    "rs": ("rppd", "0.5u", "7u", 1),
     "tn": ("nmos", "0.15u", "0.8u", 1),
     "tp": ("pmos", "4u", "0.13u", 2),
-    "fn": ("nmos", "0.6u", "0.25u", 1),
-    "fr": ("nmos", "1.2u", "0.13u", 1),
     "rn": ("nmos", "0.3u", "0.13u", 1),
     "rp": ("pmos", "0.3u", "0.13u", 1),
     "latch": ("nmos", "0.15u", "1u", 1),
@@ -31,10 +30,12 @@ DEVICES = {
     "bn": ("nmos", "0.5u", "0.13u", 1),
 }
 
+# room left in each half, after the reset pair, for two more series nMOS
+SPARE = 2.5
+
 # horizontal Metal3 tracks of the upper half, by height in um
 # Gates reach the tracks between the device row and the centre line, and
 # sources and drains the ones above the row. The lower half is the mirror.
-# NODES carries the x node from the gated inverter to the tuning gates.
 IN, RUN, RUNB, VSS_INNER, VDD_INNER, VTN, VTP = 1.0, 1.9, 2.5, 3.1, 3.7, 4.3, 4.9
 ROW = 5.6
 NODES, OUT, VSS, VDD = 6.4, 7.3, 8.2, 8.8
@@ -62,10 +63,14 @@ def square(cell, name, x, y, size):
     box(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def device(cell, key, x, y):
+def device(cell, key, x, y, trans=pya.DTrans.R0):
     kind, width, length, fingers = DEVICES[key]
-    pcell = layout.create_cell(kind, "SG13_dev", {"w": width, "l": length, "ng": str(fingers)})
-    cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(pya.DVector(x, y))))
+    if kind == "rppd":
+        params = {"w": width, "l": length}
+    else:
+        params = {"w": width, "l": length, "ng": str(fingers)}
+    pcell = layout.create_cell(kind, "SG13_dev", params)
+    cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(trans, pya.DVector(x, y))))
 
 
 def tap(cell, kind, x, y):
@@ -122,7 +127,7 @@ def gate_below(cell, left, right, end, via=True):
 
 
 # one half stage, in signal order: the latch of the inputs, the gated
-# inverter, the falling-edge path, the tuning and reset devices, the output
+# inverter, the gate resistor, the tuning and reset devices, the output
 half = layout.create_cell("ikaringmod_ring_half")
 columns = {}
 
@@ -134,7 +139,7 @@ device(half, "pr", x, ROW)
 device(half, "pi", x + 0.51, ROW)
 up(half, x + 0.15, VDD)
 up(half, x + 1.17, NODES)
-columns["runb"] = gate_below(half, x + 0.34, x + 0.47, RUNB)
+gate_below(half, x + 0.34, x + 0.47, RUNB)
 gate_below(half, x + 0.85, x + 0.98, IN)
 box(half, "nwell", 0.26, ROW - 0.31, x + 1.32 + 0.31, ROW + 1.31)
 
@@ -145,32 +150,29 @@ device(half, "ni", x + 0.51, ROW)
 box(half, "metal1", x + 0.58, ROW, x + 0.74, ROW + 0.65)
 up(half, x + 0.15, VSS)
 up(half, x + 1.17, NODES)
-columns["run"] = gate_below(half, x + 0.34, x + 0.47, RUN)
+gate_below(half, x + 0.34, x + 0.47, RUN)
 gate_below(half, x + 0.85, x + 0.98, IN)
+in_end = x + 0.98 + 0.2
 tap(half, "ptap1", 8.7, ROW)
 up(half, 8.95, VSS, ROW + 0.25)
-columns["vss"] = 8.95
 
-# falling-edge path: run nMOS, then the input nMOS to the output
-x = 9.8
-device(half, "fr", x, ROW)
-device(half, "fn", x + 1.2, ROW)
-box(half, "metal1", x + 0.58, ROW, x + 1.2 + 0.23, ROW + 0.6)
-up(half, x + 0.15, VSS)
-gate_below(half, x + 0.34, x + 0.47, RUN)
-gate_below(half, x + 1.2 + 0.34, x + 1.2 + 0.59, IN)
-up(half, x + 1.2 + 0.78, OUT)
-in_end = x + 1.2 + 0.465 + 0.15
-out_start = x + 1.2 + 0.78 - 0.15
+# gate resistor, lying along the row
+x = 9.2 + 0.6 + SPARE + 0.61
+resistor = x
+device(half, "rs", x, ROW + 0.5, pya.DTrans.R270)
+length = float(DEVICES["rs"][2].rstrip("u"))
+up(half, x - 0.28, NODES, ROW + 0.25)
+up(half, x + length + 0.28, NODES, ROW + 0.25)
+JOINS = x + 0.3
 
 # nwell: tuning pMOS, reset pMOS, tap
-x = 12.7
+x = resistor + length + 1.29
 tuning = x
 device(half, "tp", x, ROW)
 up(half, x + 0.15, NODES)
 up(half, x + 0.66, OUT)
 up(half, x + 1.17, NODES)
-columns["vtp"] = gate_below(half, x + 0.34, x + 0.47, VTP)
+gate_below(half, x + 0.34, x + 0.47, VTP)
 gate_below(half, x + 0.85, x + 0.98, VTP)
 x += 1.9
 device(half, "rp", x, ROW)
@@ -181,7 +183,6 @@ box(half, "psd", tuning - 0.18, ROW - 0.3, x + 0.99, ROW + 2.3)
 x += 1.4
 tap(half, "ntap1", x, ROW)
 up(half, x + 0.5, VDD, ROW + 0.5)
-columns["vdd"] = x + 0.5
 box(half, "nwell", tuning - 0.31, ROW - 0.31, x + 1.24, ROW + 2.31)
 
 # tuning nMOS, reset nMOS, substrate tap
@@ -189,8 +190,8 @@ x += 1.9
 device(half, "tn", x, ROW)
 up(half, x + 0.15, NODES)
 up(half, x + 1.39, OUT)
-columns["vtn"] = gate_below(half, x + 0.37, x + 1.17, VTN)
-node_end = x + 0.3
+gate_below(half, x + 0.37, x + 1.17, VTN)
+gate_end = x + 0.3
 x += 2.1
 device(half, "rn", x, ROW)
 up(half, x + 0.15, VSS)
@@ -207,12 +208,14 @@ stub(half, JOG, OUT, IN)
 square(half, "via2", JOG, OUT, 0.19)
 
 # tracks
+# The resistor's two ends share one track, on either side of the joins.
 track(half, IN, 0, in_end)
 track(half, IN, JOG - 0.15, PITCH)
 for y in (RUN, RUNB, VSS_INNER, VDD_INNER, VTN, VTP, VSS, VDD):
     track(half, y, 0, PITCH)
-track(half, NODES, 4.7 + 1.17 - 0.15, node_end)
-track(half, OUT, out_start, JOG + 0.15)
+track(half, NODES, 4.7 + 1.17 - 0.15, resistor - 0.13)
+track(half, NODES, resistor + length + 0.13, gate_end)
+track(half, OUT, tuning + 0.51, JOG + 0.15)
 
 # latch device, placed twice in each stage, turned half a turn
 # Each stage's cell holds the latch of its inputs, which is the latch of the
@@ -224,21 +227,22 @@ up(latch, 1.59, IN, 0.4)
 centre, pad = gate(latch, 0.37, 1.37, 0.25, -1)
 stub(latch, centre, pad, -IN)
 
-# one stage: two mirrored halves and the latch on the centre line
+# one stage: two mirrored halves, the latch on the centre line, and the
+# tracks of the two halves joined over the resistors
 stage = layout.create_cell("ikaringmod_ring_stage")
 stage.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans.R0))
 stage.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans.M0))
 stage.insert(pya.DCellInstArray(latch.cell_index(), pya.DTrans(pya.DVector(0.3, 0))))
 stage.insert(pya.DCellInstArray(latch.cell_index(), pya.DTrans(pya.DTrans.R180, pya.DVector(0.3 + 3.94, 0))))
-
-# the two halves' lines joined across the centre line: a gate's Metal2 runs
-# on to its twin, and the taps' Metal2 drops through the inner supplies
-for name, y in (("runb", RUNB), ("run", RUN), ("vtp", VTP), ("vtn", VTN)):
-    stub(stage, columns[name], -y, y, via=False)
-for name, (y, reach) in (("vss", (VSS_INNER, ROW + 0.25)), ("vdd", (VDD_INNER, ROW + 0.5))):
-    stub(stage, columns[name], -reach, reach, via=False)
-    square(stage, "via2", columns[name], y, 0.19)
-    square(stage, "via2", columns[name], -y, 0.19)
+for index, y in enumerate((VTN, VTP, RUN, RUNB, VDD_INNER, VSS_INNER)):
+    x = JOINS + 0.5 * index
+    stub(stage, x, -y, y)
+    square(stage, "via2", x, -y, 0.19)
+for index, (inner, outer) in enumerate(((VDD_INNER, VDD), (VSS_INNER, VSS))):
+    x = JOINS + 3.0 + 0.5 * index
+    for sign in (1, -1):
+        stub(stage, x, sign * inner, sign * outer)
+        square(stage, "via2", x, sign * inner, 0.19)
 
 # the ring: four stages in one orientation
 ring = layout.create_cell("ikaringmod_ring")

@@ -1335,10 +1335,12 @@ places the kit's SG13_dev PCells and draws every wire itself. ``make
 layout`` writes the GDS to build/layout/, and ``make layout-png`` the
 picture in doc/ikaringmod_ring.png. The device sizes are kept in one table
 at the top of the script, matching ``ip/ikaringmod_ring.sp``. The drawn
-ring is the chosen one: the tuning gates sit on the inverter's output with
-no resistor, and a falling-edge path (input nMOS over run nMOS) discharges
-each output beside them. The tuning pMOS is drawn as two fingers of 2 um,
-which LVS takes as the schematic's single 4 um device.
+ring is the first cut's: gated inverter, gate rppd, tuning gate and reset
+pair in each half. The tuning pMOS is drawn as two fingers of 2 um, which
+LVS takes as the schematic's single 4 um device. The same script also drew
+a candidate ring (falling-edge path beside the gate, no gate resistor),
+whose figures are kept below; it is not the product ring, because with the
+present complement generator it runs far above 225 MHz.
 
 .. image:: ikaringmod_ring.png
    :width: 800
@@ -1347,10 +1349,10 @@ Floorplan
 ~~~~~~~~~
 
 One stage cell is placed four times side by side, all in one orientation,
-at a pitch of 23.1 um. Its two halves are one cell, placed as drawn and
+at a pitch of 31.6 um. Its two halves are one cell, placed as drawn and
 mirrored about the stage's centre line. Each half is one row of devices in
 signal order: the run and input pMOS with their well tap, the run and input
-nMOS with a substrate tap, the falling-edge path, the tuning and reset pMOS
+nMOS with a substrate tap, the gate resistor lying along the row, the tuning and reset pMOS
 with a second well tap, and the tuning and reset nMOS with a second
 substrate tap. Metal3 tracks run along the row:
 
@@ -1387,10 +1389,10 @@ each gate, so stage 2 starts low on side a with the same stage cell.
 The crossover leaves each half of the last stage on its own side, returns
 along the outside of that half on Metal3 (9.7 um from the centre line), and
 comes down to the other side of the first stage on Metal4. The jogs at the
-two ends are mirrored, so both phases have the same length (about 115 um).
+two ends are mirrored, so both phases have the same length.
 The run buffer sits left of the first stage with its own taps. Every port
-is labelled on Metal3 (30/25) in the top cell. The cell is 103.4 by
-19.7 um (2036 um2).
+is labelled on Metal3 (30/25) in the top cell. The cell is 137.4 by
+19.7 um (2706 um2).
 
 Extraction and sign-off
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -1405,24 +1407,25 @@ come from the drawn areas):
    * - Net
      - Wiring (fF)
    * - phi0, phi1, phi2, phi4, phi5, phi6
-     - 10.8
+     - 8.6
    * - phi3, phi7 (the crossover)
-     - 22.6
-   * - x node, each half
-     - 3.5
+     - 24.0
    * - vtn, vtp
-     - 64.0, 44.7
-   * - run, runb
-     - 61.2, 74.8
+     - 89.7, 64.9
+   * - run
+     - 68.9
 
-Each phase runs nearly a whole pitch, because the falling-edge path's
-input nMOS has the stage's input on its gate and its output on its drain,
-so the input and output tracks both reach it. The vtp line carries 45 fF of
-wiring against the 20 fF estimate it replaces in the analog top. The
-complement generator's rows still hold with the extracted ring as its load
-(``signoff sim signoff/ikaringmod.toml cg_loop --corner tt,slow,fast``:
-phase margin 66.4 to 75.7 deg, DC loop gain 37.46 to 46.12 dB, 22 s of CPU
-for the twelve runs).
+The candidate ring's layout carried 10.8 fF on each phase and 22.6 fF on
+the crossover phases, since its falling-edge nMOS has the stage's input on
+its gate and its output on its drain, so both tracks reach it.
+
+The crossover phases carry nearly three times the others' wiring, so their
+stages are slower and the decision phases spread. The tuning lines carry
+more than the 20 fF each that the analog top estimates. With the candidate
+ring's layout as its load (45 fF on vtp), the complement generator's rows
+still held (``signoff sim signoff/ikaringmod.toml cg_loop --corner
+tt,slow,fast``: phase margin 66.4 to 75.7 deg, DC loop gain 37.46 to
+46.12 dB, 22 s of CPU for the twelve runs).
 
 ``signoff run signoff/ikaringmod_ring.toml -j 2`` runs the kit's DRC and
 LVS and the ring_fmax_block row. The row's bench, ``bench/ring.sp``, drives
@@ -1434,8 +1437,54 @@ and the 6 fF route. The gate figure is the charge that one input of
 periods (``signoff sim signoff/ikaringmod.toml sa_load --corner
 tt,slow,fast``, 2.79, 2.92 and 3.02 fF at slow, tt and fast on the
 schematic). Each of the nine inputs starts from its own operating
-point. DRC and LVS pass, and the row is missed at tt and fast. Figures of
-the run (extracted, with the present complement generator):
+point. On the first cut's ring DRC and LVS pass and the row is met
+(``signoff run signoff/ikaringmod_ring.toml -j 2``, 210 s of CPU, extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fmin (MHz)
+     - fmax (MHz)
+     - span (MHz)
+     - linearity (% of span)
+   * - tt 0 C
+     - 17.08
+     - 93.69
+     - 76.61
+     - 0.50
+   * - tt 105 C
+     - 21.30
+     - 86.81
+     - 65.51
+     - 1.04
+   * - slow 0 C
+     - 12.90
+     - 68.97
+     - 56.08
+     - 0.49
+   * - slow 105 C
+     - 16.28
+     - 65.99
+     - 49.71
+     - 0.73
+   * - fast 0 C
+     - 22.81
+     - 117.24
+     - 94.43
+     - 1.28
+   * - fast 105 C
+     - 27.29
+     - 105.91
+     - 78.62
+     - 1.19
+
+The lowest frequency at slow and 0 C lies below the 15.6 MHz at which an
+early read wraps the phase, so the models configuration keeps simulating
+the ring's schematic (with the tuning lines' estimates) until the wiring
+is cut, and no tuning row runs on the extracted ring yet. On the candidate
+ring DRC and LVS passed too, and the row was missed at tt and fast
+(extracted, with the present complement generator):
 
 .. list-table::
    :header-rows: 1

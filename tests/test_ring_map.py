@@ -176,3 +176,21 @@ def test_report_groups_files_by_point(tmp_path, capsys):
     empty.mkdir()
     with pytest.raises(SystemExit, match="no map.csv"):
         ring_map.main([str(empty)])
+
+
+def test_common_law_off_the_k_grid_skips_laws_that_leave_the_map(tmp_path):
+    # looked up at k = 0.8, measured at 0.825, the widest laws run off the bottom of the columns
+    tables = []
+    for index, (corner, vdd, temp, vrep) in enumerate(POINTS):
+        here = tmp_path / str(index)
+        here.mkdir()
+        found = ring_map.read_map(write_map(here, widening, corner=corner, vdd=vdd, temp=temp, vrep=vdd - 0.63))
+        tables.append(ring_map.tabulate(found, k_values=np.arange(0.6, 1.0001, 0.05), floor=VTPS[0]))
+    results = ring_map.fit_common(tables, scales=np.array([1.0]), deltas=np.arange(-0.5, 0.5, 0.002),
+                                  k0_values=np.array([0.825]), tc_values=np.array([0.0]))
+    assert results
+    for result in results.values():
+        assert result.k0 == 0.825
+        for table, found in zip(tables, result.laws):
+            assert found.vtp.min() >= table.floor - 1e-6
+            assert np.all(np.isfinite(found.frequency))

@@ -193,6 +193,7 @@ def read_map(paths):
 class Table:
     """Figures of every affine law vtp = a - k vin on one map, nan where a law is out of bounds."""
     map: Map
+    floor: float            # V, lowest vtp a law may ask for
     k: np.ndarray           # (K,)
     a: np.ndarray           # (A,)
     deviation: np.ndarray   # (K, A), % of span
@@ -254,7 +255,7 @@ def tabulate(ring_map, k_values=K_VALUES, floor=None):
     fmin, fmax = frequency.min(axis=-1), frequency.max(axis=-1)
     usable = np.isfinite(deviation) & (span > 0) & (fmin >= FMIN)
     nan = np.nan
-    return Table(ring_map, k_values, a_values, np.where(usable, deviation, nan), np.where(usable, span, nan),
+    return Table(ring_map, floor, k_values, a_values, np.where(usable, deviation, nan), np.where(usable, span, nan),
                  np.where(usable, fmin, nan), np.where(usable, fmax, nan))
 
 
@@ -325,7 +326,9 @@ def fit_common(tables, scales=np.arange(0.6, 1.61, 0.02), deltas=np.arange(-0.6,
 
     A law passes the screen when it is within the map everywhere, at or below
     0.5% of span and 200 MHz at every point, and gives at least 110 MHz of
-    span at each slow ("ss" or "slow") point. The passing law with the widest
+    span at each slow ("ss" or "slow") point. Laws are found on the grids of
+    the tables and then measured at their own k; one that then leaves a map
+    or goes under its floor is skipped. The passing law with the widest
     smallest slow span wins. Whether or not one passes, the best figures are
     traced too: the widest smallest slow span at each linearity in LEVELS
     (worst point), and the best worst linearity at 110 and 100 MHz of slow span.
@@ -367,24 +370,57 @@ def fit_common(tables, scales=np.arange(0.6, 1.61, 0.02), deltas=np.arange(-0.6,
             for level in LEVELS:
                 candidates[f"widest_{level:g}"] = (valid & (worst <= level), slow_span, True)
             for name, (mask, score, largest) in candidates.items():
-                if not np.any(mask):
-                    continue
                 values = np.where(mask, score, -np.inf if largest else np.inf)
-                index = np.unravel_index(np.argmax(values) if largest else np.argmin(values), values.shape)
-                value = values[index]
                 held = best.get(name)
-                if held is None or (value > held[0] if largest else value < held[0]):
-                    best[name] = (value, scales[index[0]], deltas[index[1]], k0, tc)
+                # The grid figures come from the nearest k, so a law at the
+                # edge of a column can leave the map when measured exactly.
+                # Such a law is dropped and the next best one tried.
+                while True:
+                    index = np.unravel_index(np.argmax(values) if largest else np.argmin(values), values.shape)
+                    value = values[index]
+                    if not np.isfinite(value):
+                        break
+                    if held is not None and not (value > held[0] if largest else value < held[0]):
+                        break
+                    laws = _exact_laws(tables, scales[index[0]], deltas[index[1]], k0, tc)
+                    if laws is None or (name == "screen" and not _screen(laws, slow)):
+                        values[index] = -np.inf if largest else np.inf
+                        continue
+                    best[name] = held = (value, scales[index[0]], deltas[index[1]], k0, tc, laws)
+                    break
 
     results = {}
-    for name, (_, scale, delta, k0, tc) in best.items():
-        laws = []
-        for table in tables:
-            k = _common_k(k0, tc, table.map.temp)
-            a = table.map.vdd - scale * table.map.vrep - delta + CENTRE * k
-            laws.append(law(table.map, a, k))
-        results[name] = CommonLaw(float(scale), float(delta), float(k0), float(tc), name == "screen", tuple(laws))
+    for name, (_, scale, delta, k0, tc, laws) in best.items():
+        passes = name == "screen" and _screen(laws, slow)
+        results[name] = CommonLaw(float(scale), float(delta), float(k0), float(tc), passes, laws)
     return results
+
+
+def _exact_laws(tables, scale, delta, k0, tc):
+    """The common law measured exactly at every map, None where it leaves a map or goes under its floor."""
+    laws = []
+    for table in tables:
+        k = _common_k(k0, tc, table.map.temp)
+        a = table.map.vdd - scale * table.map.vrep - delta + CENTRE * k
+        try:
+            found = law(table.map, a, k)
+        except (RingMapError, tuning.TuningError):
+            return None
+        if found.vtp.min() < table.floor - 1e-6:
+            return None
+        laws.append(found)
+    return tuple(laws)
+
+
+def _screen(laws, slow):
+    """The screen on the exact figures, since the grid rounds k."""
+    for found, is_slow in zip(laws, slow):
+        line = found.line
+        if line.deviation_pct > LINEARITY_PCT or line.fmax > FMAX or line.fmin < FMIN:
+            return False
+        if is_slow and line.span < SCREEN_SPAN:
+            return False
+    return True
 
 
 # report

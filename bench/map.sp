@@ -6,6 +6,14 @@ ikaringmod tuning map of the ring assembly, vtp from a DC source at one input
 .param vtp_low=0.15
 .param vtp_step=0.05
 .param vtp_headroom=0.25
+* A column ends once the ring falls below band_base + band_slope (vin - 0.5 V).
+* Only laws under 60 MHz of span, or with fmin under 20 MHz, need the points
+* below, and those are the longest runs of the column.
+.param band_base=20e6
+.param band_slope=150e6
+.csparam band_vin={vin}
+.csparam band_base={band_base}
+.csparam band_slope={band_slope}
 .csparam vtp_low={vtp_low}
 .csparam vtp_step={vtp_step}
 .csparam vtp_headroom={vtp_headroom}
@@ -102,8 +110,10 @@ while vtp_now < vdd - vtp_headroom + 1e-6
   let low = phi0 lt (0.3 * vdd)
   let rises = (high[1,samples-1] gt high[0,samples-2]) * later
   let falls = (low[1,samples-1] gt low[0,samples-2]) * later
-  let edges = mean(rises) * length(rises)
-  let fall_count = mean(falls) * length(falls)
+  * counts rounded, since mean times length can land just under a whole
+  * number and the point was then dropped but the column went on
+  let edges = floor(mean(rises) * length(rises) + 0.5)
+  let fall_count = floor(mean(falls) * length(falls) + 0.5)
   if fall_count < edges
     let edges = fall_count
   end
@@ -129,9 +139,13 @@ while vtp_now < vdd - vtp_headroom + 1e-6
     break
   end
 
-  * a run at full length under about 22 MHz is the last of the column
+  * a run at full length under about 22 MHz, or a point under the band, is
+  * the last of the column
   let rate = edges / (stop_now - release)
   if (stop_now ge longest) * (rate lt 22e6)
+    break
+  end
+  if rate lt band_base + band_slope * (band_vin - 0.5)
     break
   end
 

@@ -397,7 +397,7 @@ def fit_common(tables, scales=np.arange(0.6, 1.61, 0.02), deltas=np.arange(-0.6,
 
 
 def _exact_laws(tables, scale, delta, k0, tc):
-    """The common law measured exactly at every map, None where it leaves a map or goes under its floor."""
+    """The common law measured exactly at every map, None where it leaves a map, its floor or the range."""
     laws = []
     for table in tables:
         k = _common_k(k0, tc, table.map.temp)
@@ -406,7 +406,7 @@ def _exact_laws(tables, scale, delta, k0, tc):
             found = law(table.map, a, k)
         except (RingMapError, tuning.TuningError):
             return None
-        if found.vtp.min() < table.floor - 1e-6:
+        if found.vtp.min() < table.floor - 1e-6 or found.line.fmax > FMAX or found.line.fmin < FMIN:
             return None
         laws.append(found)
     return tuple(laws)

@@ -93,6 +93,7 @@ destroy all
 let release = 7.1n
 let longest = 280n
 let stop_now = 60n
+let last_rate = 0
 let vtp_now = vtp_low
 let point = 0
 while vtp_now < vdd - vtp_headroom + 1e-6
@@ -149,8 +150,15 @@ while vtp_now < vdd - vtp_headroom + 1e-6
     break
   end
 
-  * next run: seven periods at this rate, which falls as vtp rises
-  let stop_now = release + 7 / rate
+  * Next run: seven periods at the rate this one predicts, with the fall
+  * from the point before repeated. Runs sized at this rate alone fell
+  * short and were doubled where the curve is steep.
+  let ahead = rate
+  if (last_rate > 0) * (rate < last_rate)
+    let ahead = rate * rate / last_rate
+  end
+  let last_rate = rate
+  let stop_now = release + 7 / ahead
   if stop_now > longest
     let stop_now = longest
   end

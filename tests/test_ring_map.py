@@ -194,3 +194,22 @@ def test_common_law_off_the_k_grid_skips_laws_that_leave_the_map(tmp_path):
         for table, found in zip(tables, result.laws):
             assert found.vtp.min() >= table.floor - 1e-6
             assert np.all(np.isfinite(found.frequency))
+
+
+def test_common_law_with_the_supply_scaled(tmp_path):
+    # a generator that weights the replica's gate by 0.8 moves vtp by 0.8 of vdd too
+    scale = 0.8
+    tables = []
+    for index, (corner, vdd, temp, vrep) in enumerate(POINTS):
+        shift = scale * ((vdd - vrep) - (POINTS[0][1] - POINTS[0][3]))
+        here = tmp_path / str(index)
+        here.mkdir()
+        found = ring_map.read_map(write_map(here, lambda vin, vtp: widening(vin, vtp - shift),
+                                            corner="slow", vdd=vdd, temp=temp, vrep=vrep))
+        tables.append(ring_map.tabulate(found, k_values=np.arange(0.6, 1.0001, 0.005)))
+    search = dict(scales=np.array([0.7, 0.8, 0.9, 1.0]), deltas=np.arange(-0.4, 0.3, 0.002),
+                  k0_values=np.array([K0]), tc_values=np.array([0.0]))
+    best = ring_map.fit_common(tables, scaled_supply=True, **search)["widest_0.5"]
+    assert best.scale == 0.8
+    spans = [found.line.span for found in best.laws]
+    assert max(spans) - min(spans) < 1e6

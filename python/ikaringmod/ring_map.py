@@ -321,7 +321,8 @@ def _common_k(k0, tc, temp):
 
 
 def fit_common(tables, scales=np.arange(0.6, 1.61, 0.02), deltas=np.arange(-0.6, 0.9, 0.002),
-               k0_values=np.arange(0.4, 2.01, 0.01), tc_values=np.arange(-3000, 3001, 250) * 1e-6):
+               k0_values=np.arange(0.4, 2.01, 0.01), tc_values=np.arange(-3000, 3001, 250) * 1e-6,
+               scaled_supply=False):
     """The best law vtp = vdd - s Vrep - delta - k0 (1 + tc T) (vin - 0.5 V) over several maps.
 
     A law passes the screen when it is within the map everywhere, at or below
@@ -332,6 +333,10 @@ def fit_common(tables, scales=np.arange(0.6, 1.61, 0.02), deltas=np.arange(-0.6,
     smallest slow span wins. Whether or not one passes, the best figures are
     traced too: the widest smallest slow span at each linearity in LEVELS
     (worst point), and the best worst linearity at 110 and 100 MHz of slow span.
+
+    With scaled_supply the scale takes vdd along with Vrep, vtp = s (vdd -
+    Vrep) - delta - k (vin - 0.5 V), which is what a complement generator
+    gives when it weights the replica's gate by s.
 
     Returns the laws found by name ("screen", "widest_0.5" and the other
     levels, "straightest" at the screen's span, "straightest_100"), empty when
@@ -349,10 +354,9 @@ def fit_common(tables, scales=np.arange(0.6, 1.61, 0.02), deltas=np.arange(-0.6,
         for tc in tc_values:
             ks = [_common_k(k0, tc, table.map.temp) for table in tables]
             # a = vdd - s Vrep - delta + 0.5 k, as a grid over s and delta
-            base = [(table.map.vdd + CENTRE * k, table.map.vrep) for table, k in zip(tables, ks)]
             figures = []
-            for table, k, (offset, vrep) in zip(tables, ks, base):
-                a = offset - scales[:, None] * vrep - deltas[None, :]
+            for table, k in zip(tables, ks):
+                a = _offset(table.map, scales[:, None], scaled_supply) - deltas[None, :] + CENTRE * k
                 figures.append(table.lookup(np.full(a.shape, k), a))
             deviation = np.stack([item[0] for item in figures])
             span = np.stack([item[1] for item in figures])
@@ -382,7 +386,7 @@ def fit_common(tables, scales=np.arange(0.6, 1.61, 0.02), deltas=np.arange(-0.6,
                         break
                     if held is not None and not (value > held[0] if largest else value < held[0]):
                         break
-                    laws = _exact_laws(tables, scales[index[0]], deltas[index[1]], k0, tc)
+                    laws = _exact_laws(tables, scales[index[0]], deltas[index[1]], k0, tc, scaled_supply)
                     if laws is None or (name == "screen" and not _screen(laws, slow)):
                         values[index] = -np.inf if largest else np.inf
                         continue
@@ -396,12 +400,19 @@ def fit_common(tables, scales=np.arange(0.6, 1.61, 0.02), deltas=np.arange(-0.6,
     return results
 
 
-def _exact_laws(tables, scale, delta, k0, tc):
+def _offset(ring_map, scale, scaled_supply):
+    # vtp at vin = 0.5 V before delta
+    if scaled_supply:
+        return scale * (ring_map.vdd - ring_map.vrep)
+    return ring_map.vdd - scale * ring_map.vrep
+
+
+def _exact_laws(tables, scale, delta, k0, tc, scaled_supply=False):
     """The common law measured exactly at every map, None where it leaves a map, its floor or the range."""
     laws = []
     for table in tables:
         k = _common_k(k0, tc, table.map.temp)
-        a = table.map.vdd - scale * table.map.vrep - delta + CENTRE * k
+        a = _offset(table.map, scale, scaled_supply) - delta + CENTRE * k
         try:
             found = law(table.map, a, k)
         except (RingMapError, tuning.TuningError):
@@ -441,7 +452,7 @@ def _law_text(item):
             f"vtp {item.vtp.min():.3f} to {item.vtp.max():.3f} V")
 
 
-def report(groups, common=True, floor=None, out=None):
+def report(groups, common=True, floor=None, out=None, scaled_supply=False):
     """Print the figures of each map (a list of file lists) and of the best common law."""
     out = sys.stdout if out is None else out
     maps = [read_map(paths) for paths in groups]
@@ -459,11 +470,11 @@ def report(groups, common=True, floor=None, out=None):
             print(f"  best at 100 MHz: {_law_text(fit.straightest)}", file=out)
     if not common:
         return maps, fits, None
-    results = fit_common(tables)
+    results = fit_common(tables, scaled_supply=scaled_supply)
     if not results:
         print("common law: none fits inside every map", file=out)
     for name, result in results.items():
-        print(f"common law, {name}: s {result.scale:.2f}, delta {result.delta:.3f} V, k0 {result.k0:.3f}, "
+        print(f"common law{' (s on vdd too)' if scaled_supply else ''}, {name}: s {result.scale:.2f}, delta {result.delta:.3f} V, k0 {result.k0:.3f}, "
               f"tc {result.tc * 1e6:.0f} ppm/K{' (passes the screen)' if result.passes else ''}", file=out)
         for item, found in zip(maps, result.laws):
             print(f"  {item.name}: {_law_text(found)}", file=out)
@@ -486,10 +497,11 @@ def group_files(folders):
 
 
 def main(argv=None):
-    """Usage: ring_map.py [--no-common] [--floor V] FOLDER... (every map.csv below them, by corner point)."""
+    """Usage: ring_map.py [--no-common] [--scaled-supply] [--floor V] FOLDER... (every map.csv below them)."""
     argv = list(sys.argv[1:] if argv is None else argv)
     common = "--no-common" not in argv
-    argv = [item for item in argv if item != "--no-common"]
+    scaled_supply = "--scaled-supply" in argv
+    argv = [item for item in argv if item not in ("--no-common", "--scaled-supply")]
     floor = None
     if "--floor" in argv:
         index = argv.index("--floor")
@@ -502,7 +514,7 @@ def main(argv=None):
     if not folders:
         sys.exit(main.__doc__)
     try:
-        report(group_files(folders), common=common, floor=floor)
+        report(group_files(folders), common=common, floor=floor, scaled_supply=scaled_supply)
     except (RingMapError, tuning.TuningError) as error:
         sys.exit(f"ring_map: {error}")
     return 0

@@ -1,4 +1,4 @@
-* ikaringmod complement generator: vtp = vdd - Vrep - delta - k (vtn - 0.5), k = 0.8
+* ikaringmod complement generator: vtp = 1.06 (vdd - Vrep) - delta - k (vtn - 0.5), k = 0.26
 
 * The core keeps the amplifier output and the end of R2 on separate pins so
 * that the loop-gain testbench can break the loop between them. The cell
@@ -31,20 +31,21 @@ xdriver vtp stage1 vdd vdd sg13_lv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u p
 xzero stage1 zero vss rppd w=0.5u l=8u
 xmiller zero vtp cap_cmim w=20u l=20u
 
-* feedback resistors, 50 and 40 kohm
+* feedback resistors, 50 and 13.0 kohm
 xr1 vtn summing vss rppd w=0.5u l=96u
-xr2 summing feedback vss rppd w=0.5u l=76.8u
+xr2 summing feedback vss rppd w=0.5u l=25.0u
 
 * replica of the tuning pMOS at 2.5 uA, near its threshold
 xrep_on rep_top pwr_enb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrep replica replica rep_top vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* centre = 0.222 vref + 0.556 replica, 60 kohm source
-* The replica weight is 1 / (1 + k), so vtp follows vdd and the replica one
-* for one. The vref weight sets delta, 0.12 V above threshold at vin = 0.5 V.
-xra vref centre vss rppd w=0.5u l=519u
-xrb replica centre vss rppd w=0.5u l=207.7u
-xrc centre centre_low vss rppd w=0.5u l=519u
+* centre = 0.034 vref + 0.841 replica, 60 kohm source
+* The replica weight is 1.06 / (1 + k), so vtp follows vdd less the replica
+* 6% more than one for one. The ring's curve moves that much further across
+* the corners on its map. The vref weight sets delta, 0.10 V.
+xra vref centre vss rppd w=0.5u l=3386.9u
+xrb replica centre vss rppd w=0.5u l=136.9u
+xrc centre centre_low vss rppd w=0.5u l=923.7u
 xrc_on centre_low pwr_en vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * power-down clamps, the output floats

@@ -1,6 +1,8 @@
-* ikaringmod ring: four pseudo-differential stages tuned by transmission gates
+* ikaringmod ring: four pseudo-differential stages tuned by a series pMOS
 
-* one half stage: gated inverter, tuning gate, reset pair
+* one half stage: gated inverter, tuning pMOS, falling-edge path, reset pair
+* vtn reaches no device. The port stays so that the stages, the analog top
+* and the drawn cell keep their pins.
 .subckt ikaringmod_ring_half vdd vss in out vtn vtp run runb rsn rsp
 
 * gated inverter
@@ -13,13 +15,19 @@ xpi x in p1 vdd sg13_lv_pmos w=1.0u l=0.13u as=0.19p ad=0.34p ps=1.38u pd=2.68u
 xni x in n1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.095p ad=0.17p ps=0.88u pd=1.68u
 xnr n1 run vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.095p ps=1.68u pd=0.88u
 
-* tuning gate
-* 3.6 kohm of degeneration takes most of the bow out of the pMOS share
-xrs x gate vss rppd w=0.5u l=7u
-* small nMOS: it carries the falling edge but bows the curve above threshold
-xtn out vtn gate vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* pMOS dominant, minimum length for the most linear drive
-xtp out vtp gate vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* tuning pMOS
+* It sets the rising edge alone. The gate's nMOS and its rppd are gone,
+* because the nMOS share grew with vin at fast and cold and bowed the
+* curve there by 1.7% of span, and the rppd lowered the top at slow.
+xtp out vtp x vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* falling-edge path
+* It discharges the output straight from the input. Four times the drive
+* of 0.3/0.5 um, which left the slow top at 167 MHz and bent the curve
+* there by 1.3 to 1.6% of span, so the slow top is now about 240 MHz.
+xfn out in f1 vss sg13_lv_nmos w=0.6u l=0.25u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+* twice the width above, so the run switch adds little in series
+xfr f1 run vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 
 * reset pair
 xrn out rsn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u

@@ -831,11 +831,17 @@ vtp upward from ``vtp_low`` (0.15 V) in 50 mV steps up to vdd less 0.25 V.
 Each vtp starts from its own operating point with the ring in reset, as in
 the tune bench. A run must hold five rising edges of phi0 after release
 (one of start-up, then three whole periods), so the run length of each
-point is sized from the frequency of the point before it, and doubled when
-it falls short. The column ends with the first run at full length (280 ns)
-below about 22 MHz. The deck counts edges on the samples, taking the fewer
-of the rises through half the supply and the falls through 30% of it,
-because kickback dips on the slow edges cross a single level twice.
+point is sized for seven periods at the frequency the two points before it
+predict (the last fall repeated), and doubled when it falls short. The
+column ends with the first run at full length (280 ns) below about 22 MHz,
+or with the first point below ``band_base + band_slope (vin - 0.5 V)``
+(20 MHz and 150 MHz/V). A law with fmin of 20 MHz or more needs the points
+below that band only if its span is under about 60 MHz, and they are the
+longest runs of a column. The deck counts edges on the samples, taking the
+fewer of the rises through half the supply and the falls through 30% of
+it, because kickback dips on the slow edges cross a single level twice.
+The counts are rounded, since a count just under six once dropped a point
+while the column went on, and map.py then refused the whole column.
 
 ``bench/map.py`` measures each point with ``tuning.whole_periods`` (one
 edge skipped, at least three periods), prints the column as a table with
@@ -917,7 +923,136 @@ and map.py leaves a too-short point out ("short") instead of ending the
 column. Columns launched before these changes have gaps at the bottom
 (posts were rerun by hand with the final map.py).
 
-Not done: the common-law fit stops with "leaves the map" (a grid law at the
-edge of a column is looked up to the nearest k but measured exactly), the
-ring candidate (runs/map/candidate/, falling-edge path w=0.3u l=0.5u, half
-gate rppd, scratch config ready) was not mapped, nine columns were not run.
+
+Fit changes
+~~~~~~~~~~~
+
+The common law is searched on the tables' grids, which round k to the
+nearest 0.005, and is then measured at its own k. A law that leaves a map,
+goes under the vtp floor or out of 20 to 200 MHz when measured exactly is
+skipped and the next best one taken (tests/test_ring_map.py builds such a
+case). Before, the fit stopped with "leaves the map". The screen is judged
+on the exact figures. ``--scaled-supply`` fits the law
+vtp = s (vdd - Vrep) - delta - k (vin - 0.5 V), which is what the complement generator gives when it
+weights the replica's gate by s, so a law found this way can be built
+without a separate supply term.
+
+Map cost
+~~~~~~~~
+
+The band and the predicted run length were checked on the falling-edge
+candidate below at slow, 0 C and vin = 0.6 V (runs/ring/deckcheck/). The
+eight points both decks measured agree within 0.2 MHz, and the predicted
+lengths needed 9 runs instead of 12 (no doubled run) and about 870 ns of
+simulated time instead of 1410 ns.
+
+| Deck | CPU a grid point | CPU a column | Four points, five columns |
+|---|---|---|---|
+| first map (runs/map/present) | about 25 s (12 to 100 s) | 270 to 500 s | about 120 min |
+| band only (candidate 1) | 32 s | 433 s | 144 min |
+| band and predicted length (candidates 2 and 3) | 18 to 19 s | 260 to 275 s | about 90 min |
+
+CPU is the user time of each ``signoff sim`` from ``/usr/bin/time``. The
+falling-edge rings run further up in frequency, so their columns hold more
+points than the first cut's. The figure that ngspice prints as analysis
+time is elapsed time, so it reads high on a loaded machine.
+
+Candidates
+~~~~~~~~~~
+
+Each candidate was mapped at the four slow and fast points with five
+columns (0.5 to 0.9 V), from a scratch configuration whose ``schematic``
+points at runs/ring/candN/. Figures are from the schematic; each cell gives
+the widest span at 0.5% of span and the best linearity at 100 MHz of span,
+k and offset chosen for that point alone.
+
+| Ring | slow 0 C | slow 105 C | fast 0 C | fast 105 C |
+|---|---|---|---|---|
+| 1: falling-edge path 0.3/0.5 um, half gate rppd | 60.6 MHz / 1.34% | 64.6 MHz / 1.61% | 99.3 MHz / 0.52% | 132.9 MHz / 0.18% |
+| 2: falling-edge path 0.6/0.25 um, no gate rppd | 101.5 MHz / 0.50% | 106.2 MHz / 0.42% | none / 1.67% | none / 0.79% |
+| 3: as 2, gate nMOS removed | 75.6 MHz / 0.75% | 107.9 MHz / 0.42% | 105.9 MHz / 0.45% | 103.7 MHz / 0.42% |
+
+Ring 1 tops out at about 167 MHz at slow with vtp at its floor, so its slow
+curve bends over inside the span. The stronger path of ring 2 lifts the
+slow top to about 240 MHz and straightens slow, but at fast and 0 C the
+gate nMOS's share grows with vin (up to 25 MHz at vtp = 0.9 V between the
+0.5 and 0.9 V columns) and bows the curve. Ring 3 drops that nMOS, so vin
+no longer reaches the ring and every column of a point is the same curve
+(within 0.1 MHz at fast, 0 C and between the 0.5 and 0.9 V columns at
+slow, 0 C and fast, 105 C). For ring 3, therefore, only the 0.5 and 0.9 V
+columns were run at slow 0 C and fast 105 C and the 0.5, 0.7 and 0.9 V
+columns at slow 105 C, and the missing columns are copies of the 0.5 V one
+(runs/ring/cand3/filled/). Before ring 2, one-column probes at slow and
+105 C (runs/ring/probe/) compared a stronger path, the stronger path
+without rppd and the stronger path with a wider gate nMOS. The second
+gave the straightest slow curve.
+
+Best common laws, with tc held at zero (a k that moves with temperature
+also moves the generator's gain on the replica, see below):
+
+| Ring | Law | slow 0 C | slow 105 C | fast 0 C | fast 105 C |
+|---|---|---|---|---|---|
+| 1 | s 0.94 on vdd - Vrep, delta 0.014 V, k 0.47, worst 0.99% | 81.9 MHz, 0.99% | 71.7 MHz, 0.98% | 75.3 to 199.5 MHz, 0.83% | 104.2 MHz, 0.25% |
+| 2 | none within 3% at every point (k from 0.4) | | | | |
+| 3 | s 1.06 on vdd - Vrep, delta 0.100 V, k 0.26, worst 0.49% | 65.0 MHz, 0.49% | 55.5 MHz, 0.25% | 93.9 to 197.8 MHz, 0.49% | 85.8 MHz, 0.30% |
+
+No candidate passes the screen. The fast ring is 1.6 to 1.9 times as steep
+in vtp as the slow one, so one k that keeps fast at 0 C under 200 MHz
+leaves slow with 55 to 80 MHz of span. Linearity comes first, so ring 3
+and its 0.5% law are taken. The law's fmin at slow is 57 MHz, so span
+could still be bought by letting slow go lower if fast at 0 C could go
+lower too, which its bend below about 90 MHz prevents. The fits are in
+runs/ring/candN/fit*.txt; the tc = 0 search with k from 0.1 was run by
+hand (``fit_common`` with ``scaled_supply=True``).
+
+A temperature coefficient in k (the unrestricted fit asks for about
++1500 ppm/K) was not built. From rhigh in R1 it would also move k by -9%
+at wcs and +13% at bcs, since rhigh spreads 25% against 10% for rppd, and
+either way the gain on the centre, 1 + k, moves with k, which shifts the
+replica's weight by about 6% over the range.
+
+Chosen ring and law
+~~~~~~~~~~~~~~~~~~~
+
+ip/ikaringmod_ring.sp is ring 3: the gated inverter as before, a 4/0.13 um
+tuning pMOS straight from the inverter to the output, and a 0.6/0.25 um
+falling-edge nMOS from the output, gated by the half stage's input, in
+series with a 1.2/0.13 um nMOS switched by run. The vtn port stays but
+reaches no device. ip/ikaringmod_cg.sp gives
+vtp = 1.06 (vdd - Vrep) - 0.10 V - 0.26 (vtn - 0.5 V). R2 is 13 kohm, and the centre divider weights
+the replica by 0.841 and vref by 0.034 (ra is now 1.76 Mohm of rppd, about
+3.4 mm at 0.5 um, which rhigh would shorten by five).
+
+Tune at six points
+~~~~~~~~~~~~~~~~~~
+
+Tune bench with the real complement generator on the schematic, commit
+f4bc168, ``signoff sim signoff/ikaringmod.toml tune --corner tt,slow,fast
+--at temp=0,105 -j 4 --out runs/ring/tune6`` (3804 CPU seconds for the six
+runs, about 10.6 minutes a run):
+
+| Point | fmin (MHz) | fmax (MHz) | Span (MHz) | Linearity (% of span) |
+|---|---|---|---|---|
+| tt, 0 C | 65.9 | 145.8 | 79.9 | 0.92 |
+| tt, 105 C | 63.1 | 128.6 | 65.5 | 0.80 |
+| slow, 0 C | 53.4 | 116.5 | 63.1 | 0.54 |
+| slow, 105 C | 54.7 | 107.8 | 53.1 | 0.43 |
+| fast, 0 C | 82.2 | 181.4 | 99.1 | 1.19 |
+| fast, 105 C | 69.6 | 146.6 | 77.0 | 1.55 |
+
+The ss, 1.32 V and 0 C crossing (``--corner slow --at vdd=1.32 --at
+temp=0``, runs/ring/tune_ss132, 645 CPU seconds) runs from 58.1 to
+133.1 MHz, 74.9 MHz of span at 1.11%. No point locked.
+
+The figures miss the map's, because the generator does not give the law
+it was set to. Its operating point (cg_loop, runs/ring/final/cg_loop, 12
+points in 27 CPU seconds) puts vtp at vin = 0.5 V above the law by 5 mV at
+slow and 0 C, 17 mV at slow and 105 C, 13 mV at fast and 0 C and 46 mV at
+fast and 105 C, so fast runs lower on its curve, where it bends. The
+smaller rb also loads the replica more than in the map, which is one cause.
+tt was never mapped, and it bows up by 0.8 to 0.9%. Phase margin is 71.6
+to 86.9 deg, but the loop gain at fast and 105 C is 35.6 dB at vin = 0.9 V
+and 36.1 dB at 0.5 V, where vtp sits at 0.90 to 1.00 V. The next steps are
+a generator that holds the law within a few millivolts at every point (the
+offset measured on the real generator at each corner point, not
+taken from the map's replica), and a map at tt before the law is fixed.

@@ -1,6 +1,6 @@
 # ikaringmod
 
-ikaringmod is a first-order VCO-based delta-sigma modulator for IHP SG13G2, meant as the on-die droop and telemetry converter of a processor. It turns a 0.5 to 0.9 V input into 16-bit words at 3.906 MS/s (250 MHz clock, decimation by 64) and is powered down between measurement windows. Its ring oscillator is tuned by a transmission gate in each stage's charging path, and a reset holds every stage at a known pattern before release, so the first decimated word after enable is already valid.
+ikaringmod is a first-order VCO-based delta-sigma modulator for IHP SG13G2, meant as the on-die droop and telemetry converter of a processor. It turns a 0.5 to 0.9 V input into 16-bit words at 3.906 MS/s (250 MHz clock, decimation by 64) and is powered down between measurement windows. Its ring oscillator is tuned by a pMOS in each stage's charging path, with the falling edge taken by an nMOS path beside it, and a reset holds every stage at a known pattern before release, so the first decimated word after enable is already valid.
 
 The specification names StrongARM comparators; the comparators are double-tail latches with complementary preamps, a reviewed deviation, since at the slow corner a StrongARM's nMOS pair has almost no overdrive where the ring's phases cross at 0.5 V and a pMOS pair none at 0.71 V. The StrongARM runs that back it are still to be made, so the item stays in `signoff/pending`.
 

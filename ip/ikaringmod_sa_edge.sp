@@ -1,4 +1,4 @@
-* ikaringmod comparator at a stage edge: the double-tail with one input pair a side, input devices m=2
+* ikaringmod comparator at a stage edge: the double-tail with one input pair a side, input devices of two fingers
 
 .subckt ikaringmod_sa_edge vdd vss clk_sa clk_sa_b clk_en inp inn q
 
@@ -6,15 +6,15 @@
 * 0.6 um pairs: with their kickback copies below, the input load and the power
 * grow with the pair width, and 0.6 um still decides in time at slow
 xnt tail_n clk_sa vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xnp fall_p inp tail_n vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u m=2
-xnn fall_n inn tail_n vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u m=2
+xnp fall_p inp tail_n vss sg13_lv_nmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.96u pd=3.76u ng=2
+xnn fall_n inn tail_n vss sg13_lv_nmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.96u pd=3.76u ng=2
 xnrp fall_p clk_sa vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xnrn fall_n clk_sa vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * pMOS preamp, for common modes too low for the nMOS pairs
 xpt tail_p clk_sa_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xpp rise_p inp tail_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.68u pd=1.28u m=2
-xpn rise_n inn tail_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.68u pd=1.28u m=2
+xpp rise_p inp tail_p vdd sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=1.36u pd=2.56u ng=2
+xpn rise_n inn tail_p vdd sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=1.36u pd=2.56u ng=2
 xprp rise_p clk_sa_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xprn rise_n clk_sa_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
@@ -32,8 +32,8 @@ xjn fall_n rise_p vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.0
 * Without them the ring locked to rational fractions of the clock.
 * nMOS copies: drains rise with clk_sa, sources held low in reset
 xdnt dtail_n clk_sa_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdnp clk_sa inp dtail_n vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u m=2
-xdnn clk_sa inn dtail_n vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u m=2
+xdnp clk_sa inp dtail_n vss sg13_lv_nmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.96u pd=3.76u ng=2
+xdnn clk_sa inn dtail_n vss sg13_lv_nmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.96u pd=3.76u ng=2
 * pMOS copies: sources held high in reset, drains pulled low while deciding
 * The drains rise in reset only through a copy that conducts, as rise_p and
 * rise_n do while deciding. Drains on a clock left an offset above vdd - |Vtp|.
@@ -41,8 +41,8 @@ xdnn clk_sa inn dtail_n vss sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0
 * copy whose input had been high stayed low through reset, and the next
 * edge kicked the pins 3 mV apart against a 1 mV input.
 xdpt dtail_p clk_sa vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdpp drise inp dtail_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.68u pd=1.28u m=2
-xdpn drise inn dtail_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.68u pd=1.28u m=2
+xdpp drise inp dtail_p vdd sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=1.36u pd=2.56u ng=2
+xdpn drise inn dtail_p vdd sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=1.36u pd=2.56u ng=2
 xdr drise clk_sa vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * latch, held low by clk_sa_b until the falling nodes turn its pull-ups on

@@ -1826,3 +1826,190 @@ CPU
      - 246 s (129 s of wall time)
    * - comparator load bench, three corners
      - 23 s
+
+Ring assembly with the changed comparators
+------------------------------------------
+
+The first cut's ring and complement generator with the comparators' clock
+pair, shared pMOS copy drain and stage-edge cell, tune bench at the six
+points (``signoff sim signoff/ikaringmod.toml tune --corner tt,slow,fast
+--at temp=0,105``, schematic, 34 CPU minutes for the six runs on a shared
+machine, about 5.7 a run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - fmin (MHz)
+     - fmax (MHz)
+     - span (MHz)
+     - linearity (% of span)
+     - decision_dev_deg
+     - sampled, pooled (deg)
+   * - tt, 0 C
+     - 24.53
+     - 128.62
+     - 104.09
+     - 0.41
+     - 5.25
+     - 6.83
+   * - tt, 105 C
+     - 29.96
+     - 118.58
+     - 88.62
+     - 0.93
+     - 3.48
+     - 5.78
+   * - slow, 0 C
+     - 18.99
+     - 97.10
+     - 78.11
+     - 0.98
+     - 4.96
+     - 8.24
+   * - slow, 105 C
+     - 23.48
+     - 93.14
+     - 69.66
+     - 0.91
+     - 3.10
+     - 8.53
+   * - fast, 0 C
+     - 31.25
+     - 156.56
+     - 125.31
+     - 0.90
+     - 4.82
+     - 7.85
+   * - fast, 105 C
+     - 36.99
+     - 141.59
+     - 104.61
+     - 0.98
+     - 3.46
+     - 6.01
+
+No sample was undecided. The decision phases at each input stay within
+5.3 degrees of the grid, but the linearity at tt and 105 C and at slow and
+105 C is worse than with the first cut's comparators (0.68% and 0.45% in
+the same bench). The shared copy drain takes charge from a node held high
+on every edge (design notes, Comparator clock pair), and that charge does
+not scale with the ring frequency. At fast and 0 C the lowest input runs at
+31.25 MHz, one eighth of the clock, so it is locked there (locked_points 1),
+which the lock bench is to measure. The wakeup run at slow and
+vin = 0.5 V (``signoff sim ... wakeup --corner slow --at vin=0.5``, 368 CPU
+seconds) gives a wake-up of 269.1 ns and a first word within 0.008% of full
+scale, as before.
+
+Mismatch
+--------
+
+Five seeded samples at tt of the offset bench (``signoff sim
+signoff/ikaringmod.toml offset --corner tt --samples 5``, schematic, 677 CPU
+seconds in all). Each comparator sits in a tracking loop whose input steps
+down by 2 mV a clock while the comparator decides high and up while it
+decides low, with the step halved every eight clocks to 0.125 mV. The mean
+input over the last twelve clocks is its offset. Offsets in mV, comparators
+0 to 3 at the stage edges, 4 to 7 interpolating with both pairs tied:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - 1
+     - +26.0
+     - -5.6
+     - -34.5
+     - +8.3
+     - -12.3
+     - +1.7
+     - +14.1
+     - +4.7
+   * - 2
+     - -5.2
+     - -20.4
+     - -16.3
+     - -16.5
+     - +6.5
+     - -16.8
+     - +16.0
+     - -23.8
+   * - 3
+     - +15.1
+     - +8.2
+     - -12.7
+     - -13.8
+     - +3.4
+     - +1.5
+     - +8.8
+     - -10.6
+   * - 4
+     - +21.9
+     - +23.2
+     - +15.6
+     - +15.0
+     - -33.1
+     - +5.0
+     - -3.4
+     - +3.2
+   * - 5
+     - +20.8
+     - +4.2
+     - -30.2
+     - -11.3
+     - +5.2
+     - -10.9
+     - +12.2
+     - -6.8
+
+Without mismatch the same bench gives 0.007 mV. The tune bench prints the
+gentlest slope of any comparator's input difference where it crosses zero
+(crossing_slope_mv_deg): 23.9 mV per degree of ring phase at slow and 0 C,
+the lowest of the six points. The largest offset, 34.5 mV, therefore moves
+a decision by 1.4 degrees, which leaves the decision phases within
+7 degrees of the grid at every point. Drawing the stage-edge comparators'
+doubled input devices as two fingers in place of m=2 gave the same offsets
+within 0.7 mV, so the kit's mismatch does not tell the two apart. The five
+tune samples are recorded below once run.
+
+Crossings
+---------
+
+The complement generator's loop and the reference start-up at the supply
+crossings (``--corner slow --at vdd=1.32`` and ``--corner fast --at
+vdd=1.08``) and at the passives crossings (ss at 1.08 V and 0 C with bcs
+resistors and capacitors, ff at 1.32 V and 105 C with wcs, from a scratch
+configuration that adds those two corners), schematic, seconds each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - phase margin (deg)
+     - DC loop gain (dB)
+     - reference start-up error (%)
+   * - ss, 1.32 V
+     - 70.6 to 76.3
+     - 41.6 to 47.3
+     - at most 3.3e-7
+   * - ff, 1.08 V
+     - 63.9 to 77.1
+     - 36.46 to 44.1
+     - at most 1.7e-7
+   * - ss, 1.08 V, bcs passives; ff, 1.32 V, wcs passives
+     - 62.8 to 76.6
+     - 36.05 to 46.7
+     - at most 3.2e-7
+
+Every figure holds, but the loop gain comes within 0.5 dB of its 36 dB row
+at fast 105 C and 1.08 V and at ss 105 C with bcs passives, both at
+vin = 0.9 V. The comparator, tune and wakeup benches have not been run at
+the crossings since the first cut.

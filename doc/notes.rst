@@ -1831,7 +1831,8 @@ Ring assembly with the changed comparators
 ------------------------------------------
 
 The first cut's ring and complement generator with the comparators' clock
-pair, shared pMOS copy drain and stage-edge cell, tune bench at the six
+pair, shared pMOS copy drain and stage-edge cell (its doubled input devices
+still written as m=2), tune bench at the six
 points (``signoff sim signoff/ikaringmod.toml tune --corner tt,slow,fast
 --at temp=0,105``, schematic, 34 CPU minutes for the six runs on a shared
 machine, about 5.7 a run):
@@ -1888,6 +1889,12 @@ machine, about 5.7 a run):
      - 0.98
      - 3.46
      - 6.01
+
+The CI run of the circuit with two-finger devices in place of m=2 moved
+these figures by up to 3% (design notes, Lock zones). Its linearity is
+0.42, 1.23, 1.11, 0.52, 0.77 and 0.96% of span in the order of the table,
+with spans 106.8, 90.0, 79.8, 69.7, 128.9 and 107.0 MHz and fmin 19.44 MHz
+at slow and 0 C.
 
 No sample was undecided. The decision phases at each input stay within
 5.3 degrees of the grid, but the linearity at tt and 105 C and at slow and
@@ -1977,8 +1984,70 @@ the lowest of the six points. The largest offset, 34.5 mV, therefore moves
 a decision by 1.4 degrees, which leaves the decision phases within
 7 degrees of the grid at every point. Drawing the stage-edge comparators'
 doubled input devices as two fingers in place of m=2 gave the same offsets
-within 0.7 mV, so the kit's mismatch does not tell the two apart. The five
-tune samples are recorded below once run.
+within 0.7 mV, so the kit's mismatch does not tell the two apart.
+
+Five seeded samples of the tune bench at tt and 27 C (``signoff sim
+signoff/ikaringmod.toml tune --corner tt --at temp=27 --samples 5``,
+schematic, 36 CPU minutes for the nominal run and the five samples):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - fmin (MHz)
+     - fmax (MHz)
+     - span (MHz)
+     - linearity (% of span)
+     - decision_dev_deg
+     - sampled, pooled (deg)
+   * - nominal
+     - 26.74
+     - 129.05
+     - 102.32
+     - 0.42
+     - 4.77
+     - 5.44
+   * - sample 1
+     - 28.23
+     - 130.45
+     - 102.23
+     - 0.34
+     - 6.27
+     - 6.65
+   * - sample 2
+     - 26.16
+     - 128.25
+     - 102.09
+     - 0.40
+     - 7.37
+     - 6.95
+   * - sample 3
+     - 25.86
+     - 127.82
+     - 101.96
+     - 0.45
+     - 6.39
+     - 6.31
+   * - sample 4
+     - 26.59
+     - 128.43
+     - 101.83
+     - 0.38
+     - 7.67
+     - 7.01
+   * - sample 5
+     - 27.34
+     - 128.52
+     - 101.17
+     - 0.38
+     - 6.00
+     - 7.16
+
+Mismatch moves the whole curve by about 1 MHz and the span by less than
+1.2 MHz, and the linearity stays within 0.34 to 0.45% of span. The input
+crossings at each input spread to 7.7 degrees from the grid (4.8 without
+mismatch), because the ring's own stages no longer match, and no sample is
+undecided, so every row of the project's own holds in every sample.
 
 Crossings
 ---------
@@ -2013,3 +2082,57 @@ Every figure holds, but the loop gain comes within 0.5 dB of its 36 dB row
 at fast 105 C and 1.08 V and at ss 105 C with bcs passives, both at
 vin = 0.9 V. The comparator, tune and wakeup benches have not been run at
 the crossings since the first cut.
+
+Lock zones
+----------
+
+The lock bench (``make lock``, bench/lock.sp) runs the ring assembly for
+1 us at one DC input from its own operating point and prints the mean
+frequency over whole periods. The first runs were made at tt and 0 C round
+the 62.5 and 125 MHz crossings (``signoff sim signoff/ikaringmod.toml lock
+--corner tt --at temp=0 --at vin=...``, schematic, about 6 CPU minutes a
+point):
+
+.. list-table::
+   :header-rows: 1
+
+   * - vin (V)
+     - 0.6336
+     - 0.6376
+     - 0.6396
+     - 0.6401
+     - 0.6406
+     - 0.6436
+     - 0.6456
+   * - f (MHz)
+     - 60.416
+     - 61.533
+     - 62.144
+     - 62.396
+     - 62.531
+     - 62.920
+     - 63.530
+
+No input locked. The two inputs 0.5 mV apart that straddle 62.5 MHz sit
+104 kHz below and 31 kHz above it, which is what the free-running line
+between them gives, so the zone at 62.5 MHz is narrower than their
+spacing, 0.5 mV, and shows no pulling at that resolution. With the first
+cut's comparators the ring locked over 3.7 mV at 62.5 MHz at tt. The Adler fit over all fifteen
+points of that crossing returns 2.7 mV with no locked point, which cannot
+be right: the points span 22 mV, and the curve's bend and the beat's
+averaging error (the single periods wander by about 1%) leave residuals
+of 200 kHz from a line that the fit takes as pulling. The fit must use the
+points within a few millivolts of the crossing with the line's slope held
+from the outer ones, and the zone must be bracketed by inputs 0.1 mV
+apart. At 125 MHz the inputs 0.878 and 0.880 V stopped with "timestep too
+small" and the others all lie above the crossing (126.87 MHz at 0.882 V),
+so that zone is not measured.
+
+The lock runs give higher frequencies than the six-point tune above at the
+same input and the same vtp (25.10 against 24.53 MHz at vin = 0.5 V, vtp
+0.6388 V in both). That tune was run before the stage-edge comparators'
+doubled input devices were drawn as two fingers in place of m=2, and the
+lock runs after it. The CI run of the two-finger circuit gives 25.10 MHz at
+the same point, so the device form alone moves the ring by 2%, and the
+two-finger device evidently loads the phases less than the m=2 one with
+the same junction areas. The CI run's tune figures are therefore the ones that hold.

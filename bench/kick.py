@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Charge each held phase node takes from the comparators over one clock period."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from ikaringmod import waves  # noqa: E402
+from ikaringmod import post, waves  # noqa: E402
 
 RISE = 9.0e-9       # s, clock source edge of the measured period
 PERIOD = 4.0e-9     # s
@@ -41,15 +40,9 @@ def charge(time, current, start, stop):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        fail("SIGNOFF_DIR is not set")
+    folder, vdd = post.settings("kick")
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        fail("SIGNOFF_VDD is not set")
-    try:
-        record = waves.read_wrdata(Path(folder) / "kick.txt",
+        record = waves.read_wrdata(folder / "kick.txt",
                                    names=["clk_src", "clk_sa", "clk_sa_b", *NODES.values()])
     except waves.WaveError as error:
         fail(str(error))

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Mean ring frequency at one input, for the lock zones' fit."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from ikaringmod import tuning, waves  # noqa: E402
+from ikaringmod import post, tuning, waves  # noqa: E402
 
 RELEASE = 7.1e-9
 SETTLE = 30e-9
@@ -19,16 +18,9 @@ def fail(message):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        fail("SIGNOFF_DIR is not set")
+    folder, vdd, vin = post.settings("lock", "VIN")
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vin = float(os.environ["SIGNOFF_VIN"])
-    except (KeyError, ValueError):
-        fail("SIGNOFF_VDD or SIGNOFF_VIN is not set")
-    try:
-        record = waves.read_wrdata(Path(folder) / "lock.txt", names=["xanalog.phi0", "xanalog.vtp"])
+        record = waves.read_wrdata(folder / "lock.txt", names=["xanalog.phi0", "xanalog.vtp"])
         time = record["time"]
         periods = tuning.whole_periods(time, record["xanalog.phi0"], 0.5 * vdd, RELEASE + SETTLE,
                                        rearm=0.3 * vdd, skip=0, minimum=8)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Offset of each comparator, from the input at which its tracking loop settles."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from ikaringmod import tuning, waves  # noqa: E402
+from ikaringmod import post, tuning, waves  # noqa: E402
 
 COMPARATORS = 8
 # the loop's finest step starts here, and the offset is the mean input after it
@@ -21,16 +20,10 @@ def fail(message):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        fail("SIGNOFF_DIR is not set")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        fail("SIGNOFF_VDD is not set")
+    folder, vdd = post.settings("offset")
     names = ["clk_src", *[f"q{k}" for k in range(COMPARATORS)], *[f"d{k}" for k in range(COMPARATORS)]]
     try:
-        record = waves.read_wrdata(Path(folder) / "offset.txt", names=names)
+        record = waves.read_wrdata(folder / "offset.txt", names=names)
         time = record["time"]
         edges = tuning.crossings(time, record["clk_src"], 0.5 * vdd, rising=True)
     except (waves.WaveError, tuning.TuningError) as error:

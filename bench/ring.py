@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Tuning curve of the ring alone, from the nine runs of bench/ring.sp."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from ikaringmod import tuning, waves  # noqa: E402
+from ikaringmod import post, tuning, waves  # noqa: E402
 
 VINS = [0.5 + 0.05 * k for k in range(9)]
 RELEASE = 7.1e-9
@@ -19,18 +18,12 @@ def fail(message):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        fail("SIGNOFF_DIR is not set")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        fail("SIGNOFF_VDD is not set")
+    folder, vdd = post.settings("ring")
 
     frequencies = []
     try:
         for index, vin in enumerate(VINS):
-            record = waves.read_wrdata(Path(folder) / f"ring_{index}.txt", names=["phi0", "phi4", "vtp"])
+            record = waves.read_wrdata(folder / f"ring_{index}.txt", names=["phi0", "phi4", "vtp"])
             periods = tuning.whole_periods(record["time"], record["phi0"], 0.5 * vdd, RELEASE + SETTLE,
                                            rearm=0.3 * vdd, skip=1, minimum=2)
             frequencies.append(periods.frequency)

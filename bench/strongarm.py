@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Decision time and wrong decisions of the StrongARM study beside the double-tail."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from ikaringmod import decision, waves  # noqa: E402
+from ikaringmod import decision, post, waves  # noqa: E402
 
 CAPTURE = 2e-9      # s, falling clock edge after the sampling edge
 OUTPUTS = {"double_tail": "q_dt", "strongarm_n": "q_sn", "strongarm_p": "q_sp"}
@@ -18,15 +17,9 @@ def fail(message):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        fail("SIGNOFF_DIR is not set")
+    folder, vdd = post.settings("strongarm")
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        fail("SIGNOFF_VDD is not set")
-    try:
-        record = waves.read_wrdata(Path(folder) / "strongarm.txt",
+        record = waves.read_wrdata(folder / "strongarm.txt",
                                    names=["clk_src", "clk_en", "d", "l", *OUTPUTS.values()])
     except waves.WaveError as error:
         fail(str(error))

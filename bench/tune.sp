@@ -35,11 +35,12 @@ set wr_vecnames
 * DC value and the ring held in reset, so no time is spent settling the
 * complement generator. vtp still moves while the ring starts, so 30 ns
 * pass before the periods are counted, and then there is time for four
-* periods at 85% of a line from 15.6 MHz at 0.5 V, below which an early
-* read wraps the phase, rising by 210 MHz/V (slow at 0 C runs at 18.8 MHz
-* at 0.5 V), which leaves at least three whole periods.
+* periods at 90% of a line from 12 MHz at 0.5 V rising by 125 MHz/V. That
+* line lies below the drawn ring at every corner (its extracted wiring
+* slows slow at 0 C to 12.9 MHz at 0.5 V, and slow at 105 C rises by only
+* 124 MHz/V), so every input keeps at least three whole periods.
 let vins = vector(9) * 0.05 + 0.5
-let lowest = 0.85 * (15.6e6 + 210e6 * (vins - 0.5))
+let lowest = 0.9 * (12e6 + 125e6 * (vins - 0.5))
 let stops = 37n + 4 / lowest
 foreach point 0 1 2 3 4 5 6 7 8
   let vin_now = vins[$point]

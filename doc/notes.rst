@@ -1827,6 +1827,24 @@ CPU
    * - comparator load bench, three corners
      - 23 s
 
+Drawn wiring in the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+While the models configuration simulates the ring's schematic, the analog
+top carries the drawn ring's extracted wiring as its estimates: 8.6 fF on
+each phase, 24.0 fF on phi3 and phi7, 89.7 fF on vtn and 64.9 fF on vtp,
+on top of the 6 fF routes from the ring to the comparators. The tune
+bench's window is sized from a line below the extracted ring at every
+corner (12 MHz at 0.5 V, rising by 125 MHz/V), so each input keeps three
+whole periods at slow.
+
+The complement generator's loop with those tuning-line loads (``signoff
+sim signoff/ikaringmod.toml cg_loop --corner tt,slow,fast --at
+temp=0,105 --at vin=0.5,0.9``, schematic with the drawn wiring, 12
+points): phase margin 65.2 to 75.1 deg, DC loop gain 37.46 to 46.12 dB
+(lowest at slow, 105 C, vin = 0.9 V), vtp 0.156 V at slow, 0 C and
+vin = 0.9 V.
+
 Ring assembly with the changed comparators
 ------------------------------------------
 

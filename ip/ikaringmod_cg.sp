@@ -10,14 +10,16 @@ xenp pwr_enb pwr_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.6
 xenn pwr_enb pwr_en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * bias input, 5 uA, and its mirrors
-* 2 um lengths keep the copies within 20% of their ratios despite the drain swing
 xibias ibias ibias vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xtail tail ibias vss vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* output sink, 21 uA at tt, of which R2 takes up to 8 uA at the top of the range
+* output sink, 20.8 to 23.0 uA at tt, of which R2 takes up to 8 uA at the top of the range
+* The mirror works in weak inversion (0.33 V on its gates) and its ratios
+* are not the widths': the operating point puts the sink at 4.2 to 4.6
+* times the 5 uA input and the tail at 2.4 times, not 3 and 2.
 xsink vtp ibias vss vss sg13_lv_nmos w=12u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xrep_n replica ibias vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* input pair, 5 uA a side
+* input pair, about 6 uA a side
 * wide for weak inversion, since the centre sits at 0.47 V at slow and cold
 xin_sum mirror summing tail vss sg13_lv_nmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xin_ref stage1 centre tail vss sg13_lv_nmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u

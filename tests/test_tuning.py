@@ -276,3 +276,108 @@ def test_crossing_slope_of_a_sine():
     assert tuning.crossing_slope(time, skewed, edges) == pytest.approx(0.6 * np.pi / 180, rel=1e-3)
     with pytest.raises(tuning.TuningError):
         tuning.crossing_slope(time, np.full(time.size, 0.2), edges)
+
+
+# sampled decisions against the ring phase
+
+def test_ideal_code_at_known_phases():
+    # cmp0..3 rise at 0, 45, 90, 135 deg and cmp4..7 half a state later
+    assert tuning.ideal_code([10.0])[:, 0] == pytest.approx([1, 0, 0, 0, 0, 0, 0, 0])
+    assert tuning.ideal_code([30.0])[:, 0] == pytest.approx([1, 0, 0, 0, 1, 0, 0, 0])
+    assert tuning.ideal_code([100.0])[:, 0] == pytest.approx([1, 1, 1, 0, 1, 1, 0, 0])
+    assert tuning.ideal_code([200.0])[:, 0] == pytest.approx([0, 1, 1, 1, 1, 1, 1, 1])
+    assert tuning.ideal_code([350.0])[:, 0] == pytest.approx([0, 0, 0, 0, 0, 0, 0, 0])
+
+
+def test_ideal_code_steps_one_comparator_a_state():
+    middles = 22.5 * np.arange(16) + 11.25
+    code = tuning.ideal_code(middles)
+    assert len({tuple(column) for column in code.T}) == 16
+    changed = np.abs(np.diff(code, axis=1, append=code[:, :1])).sum(axis=0)
+    assert np.all(changed == 1)
+    # leaving the state that starts at 22.5 deg, cmp1 rises at 45 deg
+    assert np.nonzero(code[:, 2] != code[:, 1])[0].tolist() == [1]
+
+
+def test_transition_distance():
+    distance = tuning.transition_distance([100.0, 355.0])
+    assert distance[:, 0] == pytest.approx([80.0, 55.0, 10.0, 35.0, 77.5, 32.5, 12.5, 57.5])
+    assert distance[0, 1] == pytest.approx(5.0)
+    assert distance[7, 1] == pytest.approx(17.5)
+
+
+def shifted_code(phase, comparator, late_deg):
+    code = tuning.ideal_code(phase)
+    code[comparator] = tuning.ideal_code(phase - late_deg)[comparator]
+    return code
+
+
+def test_decision_errors_of_a_late_comparator():
+    phase = np.arange(0.0, 360.0, 0.5)
+    assert tuning.decision_errors(phase, tuning.ideal_code(phase)).tolist() == [0] * 8
+    # 22.5 deg late, cmp2 is wrong from 90 to 112.5 deg and from 270 to
+    # 292.5 deg, and beyond half a state on 22 samples of each
+    errors = tuning.decision_errors(phase, shifted_code(phase, 2, 22.5))
+    assert errors.tolist() == [0, 0, 44, 0, 0, 0, 0, 0]
+    # 22.5 deg early, cmp6 is wrong from 90 to 112.5 deg, which now holds
+    # 90 deg itself, so 23 samples a side
+    early = tuning.decision_errors(phase, shifted_code(phase, 6, -22.5))
+    assert early.tolist() == [0, 0, 0, 0, 0, 0, 46, 0]
+    # 10 deg late stays inside half a state
+    assert tuning.decision_errors(phase, shifted_code(phase, 2, 10.0)).sum() == 0
+
+
+def test_decision_errors_of_an_inverted_comparator():
+    phase = np.arange(0.0, 360.0, 0.5)
+    code = tuning.ideal_code(phase)
+    code[5] = 1 - code[5]
+    # all but the 45 samples within 11.25 deg of each of its two transitions
+    assert tuning.decision_errors(phase, code).tolist() == [0, 0, 0, 0, 0, 630, 0, 0]
+
+
+def test_decision_errors_margin_is_exclusive():
+    phase = np.array([101.25, 101.5])
+    code = shifted_code(phase, 2, 22.5)
+    assert tuning.decision_errors(phase, code)[2] == 1
+    assert tuning.decision_errors(phase, code, margin=5.0)[2] == 2
+
+
+def test_decision_errors_garbled():
+    phase = np.arange(0.0, 360.0, 45.0)
+    code = tuning.ideal_code(phase)
+    with pytest.raises(tuning.TuningError):
+        tuning.decision_errors(phase, code[:7])
+    with pytest.raises(tuning.TuningError):
+        tuning.decision_errors(phase[:-1], code)
+    with pytest.raises(tuning.TuningError):
+        tuning.decision_errors(phase, 0.5 * code)
+    phase[3] = np.nan
+    with pytest.raises(tuning.TuningError):
+        tuning.decision_errors(phase, code)
+
+
+def test_capture_times():
+    source = np.array([1.05e-9, 5.05e-9, 9.05e-9])
+    sampling = np.array([5.2e-9, 9.2e-9])
+    found = tuning.capture_times(source, sampling, 2e-9, 1e-9)
+    assert found == pytest.approx([7.05e-9, 11.05e-9], abs=1e-15)
+    with pytest.raises(tuning.TuningError):
+        tuning.capture_times(source, [0.9e-9, 5.2e-9], 2e-9, 1e-9)
+    with pytest.raises(tuning.TuningError):
+        tuning.capture_times(source, [5.2e-9, 7.0e-9], 2e-9, 1e-9)
+
+
+def test_missed_decisions():
+    time = np.linspace(0, 8e-9, 801)
+    window = (time % 4e-9 > 0.3e-9) & (time % 4e-9 < 2.0e-9)
+    out_p = 1.2 * window * (time < 4e-9)
+    out_n = 1.2 * window * (time > 4e-9) * (time < 6e-9)
+    # decided high in the first clock, low in the second, neither side within the reset
+    capture = [1.85e-9, 5.85e-9, 3.0e-9]
+    assert tuning.missed_decisions(time, out_p, out_n, capture, 0.6) == 1
+    assert tuning.missed_decisions(time, out_p, 0 * out_n, capture, 0.6) == 2
+    assert tuning.missed_decisions(time, out_p, out_n, capture[:2], 0.6) == 0
+    with pytest.raises(tuning.TuningError):
+        tuning.missed_decisions(time, out_p, out_n, [9e-9], 0.6)
+    with pytest.raises(tuning.TuningError):
+        tuning.missed_decisions(time, out_p[:-1], out_n, capture, 0.6)

@@ -323,3 +323,71 @@ def crossing_levels(time, first, second, start=None):
     if found.size == 0:
         raise TuningError("the two waves never cross")
     return np.sort(0.5 * (np.interp(found, time, first) + np.interp(found, time, second)))
+
+
+# sampled decisions against the ring phase
+
+HALF_STATE_DEG = 11.25
+# ring phase (degrees) at which each comparator's decision rises, cmp0 to cmp7
+RISING_DEG = (0.0, 45.0, 90.0, 135.0, 22.5, 67.5, 112.5, 157.5)
+
+
+def ideal_code(phase_deg):
+    """Ideal decisions (0 or 1) of the eight comparators at ring phases (degrees), one row a comparator.
+
+    Each comparator decides 1 from its rising phase for 180 degrees.
+    """
+    phase = _series("phase", phase_deg)
+    rising = np.array(RISING_DEG)[:, None]
+    return (((phase[None, :] - rising) % 360.0) < 180.0).astype(float)
+
+
+def transition_distance(phase_deg):
+    """Distance (degrees) from each ring phase to each comparator's nearest ideal transition, one row a comparator."""
+    phase = _series("phase", phase_deg)
+    rising = np.array(RISING_DEG)[:, None]
+    return np.abs((phase[None, :] - rising + 90.0) % 180.0 - 90.0)
+
+
+def decision_errors(phase_deg, decisions, margin=HALF_STATE_DEG):
+    """Decisions off the ideal code at a ring phase more than margin (degrees) from that comparator's transitions.
+
+    decisions holds one row of 0 and 1 a comparator, one column a sample.
+    Returns the count for each comparator.
+    """
+    phase = _series("phase", phase_deg)
+    try:
+        decided = np.asarray(decisions, dtype=float)
+    except (TypeError, ValueError):
+        raise TuningError("decisions hold non-numeric values") from None
+    if decided.shape != (len(RISING_DEG), phase.size):
+        raise TuningError(f"decisions must be {len(RISING_DEG)} rows of {phase.size} samples, got {decided.shape}")
+    if not np.all((decided == 0) | (decided == 1)):
+        raise TuningError("decisions must be 0 or 1")
+    margin = _number("margin", margin)
+    wrong = (decided != ideal_code(phase)) & (transition_distance(phase) > margin)
+    return wrong.sum(axis=1)
+
+
+def capture_times(source_edges, sampling_edges, delay, lead):
+    """Capture instants (s), delay after the clock source edge that precedes each sampling edge by at most lead."""
+    source, sampling = _series("source edges", source_edges), _series("sampling edges", sampling_edges)
+    delay, lead = _number("delay", delay), _number("lead", lead)
+    index = np.searchsorted(source, sampling, side="right") - 1
+    if np.any(index < 0):
+        raise TuningError("a sampling edge has no clock source edge before it")
+    gap = sampling - source[index]
+    if np.any(gap > lead):
+        raise TuningError(f"a sampling edge lags its clock source edge by {gap.max() * 1e9:.3f} ns")
+    return source[index] + delay
+
+
+def missed_decisions(time, out_p, out_n, times, level):
+    """Instants among times at which both latch outputs lie below level, so the latch has not decided."""
+    time, (out_p, out_n) = _record(time, out_p, out_n)
+    times = _series("times", times)
+    level = _number("level", level)
+    if times.min() < time[0] or times.max() > time[-1]:
+        raise TuningError("a capture instant lies outside the record")
+    low = (np.interp(times, time, out_p) < level) & (np.interp(times, time, out_n) < level)
+    return int(low.sum())

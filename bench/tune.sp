@@ -48,11 +48,27 @@ foreach point 0 1 2 3 4 5 6 7 8
   alter vin dc = $&vin_now
   save xanalog.phi0 xanalog.phi1 xanalog.phi2 xanalog.phi3
   + xanalog.phi4 xanalog.phi5 xanalog.phi6 xanalog.phi7
-  + xanalog.vtp xanalog.clk_sa cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 cmp7
+  + xanalog.vtp xanalog.clk_sa cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 cmp7 clk_src
+  + xanalog.xsa0.out_p xanalog.xsa0.out_n
+  + xanalog.xsa1.out_p xanalog.xsa1.out_n
+  + xanalog.xsa2.out_p xanalog.xsa2.out_n
+  + xanalog.xsa3.out_p xanalog.xsa3.out_n
+  + xanalog.xsa4.out_p xanalog.xsa4.out_n
+  + xanalog.xsa5.out_p xanalog.xsa5.out_n
+  + xanalog.xsa6.out_p xanalog.xsa6.out_n
+  + xanalog.xsa7.out_p xanalog.xsa7.out_n
   tran 20p $&stop_now 0 50p
   wrdata tune_{$point}.txt xanalog.phi0 xanalog.phi1 xanalog.phi2 xanalog.phi3
   + xanalog.phi4 xanalog.phi5 xanalog.phi6 xanalog.phi7
-  + xanalog.vtp xanalog.clk_sa cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 cmp7
+  + xanalog.vtp xanalog.clk_sa cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 cmp7 clk_src
+  + xanalog.xsa0.out_p xanalog.xsa0.out_n
+  + xanalog.xsa1.out_p xanalog.xsa1.out_n
+  + xanalog.xsa2.out_p xanalog.xsa2.out_n
+  + xanalog.xsa3.out_p xanalog.xsa3.out_n
+  + xanalog.xsa4.out_p xanalog.xsa4.out_n
+  + xanalog.xsa5.out_p xanalog.xsa5.out_n
+  + xanalog.xsa6.out_p xanalog.xsa6.out_n
+  + xanalog.xsa7.out_p xanalog.xsa7.out_n
   echo "tune point $point vin $&vin_now"
   destroy all
 end

@@ -1,3 +1,4 @@
+import io
 import sys
 from pathlib import Path
 
@@ -93,3 +94,70 @@ def test_read_runs_fails_on_a_garbled_log(tmp_path):
         lock.read_runs(tmp_path)
     with pytest.raises(lock.LockError):
         lock.read_runs(tmp_path / "empty")
+
+
+# input checks at their boundaries
+
+@pytest.mark.parametrize("offsets_mv", [[-8, -5, 5, 8], [-8, -5, 0, 5, 8], [-8, -5, -1, 0, 1, 5, 8]])
+def test_fit_takes_two_unlocked_points_a_side(offsets_mv):
+    vin, frequency = sweep(offsets_mv)
+    zone = lock.fit(vin, frequency)
+    assert zone.points == len(offsets_mv)
+    assert zone.width_v == pytest.approx(5e-3, rel=1e-3)
+    assert zone.centre_v == pytest.approx(CENTRE, abs=1e-6)
+
+
+@pytest.mark.parametrize("offsets_mv", [[-8, 0, 5, 8, 12], [-12, -8, -5, 0, 8], [-8, -1, 0, 1, 5, 8],
+                                        [-8, -5, -1, 0, 1, 8]])
+def test_fit_refuses_one_unlocked_point_on_a_side(offsets_mv):
+    # four points or more, but one side has a single point outside the zone
+    vin, frequency = sweep(offsets_mv)
+    with pytest.raises(lock.LockError, match="two unlocked points on each side"):
+        lock.fit(vin, frequency)
+
+
+def test_fit_counts_a_point_within_the_tolerance_as_locked():
+    vin, frequency = sweep([-8, -5, 5, 8])
+    frequency[1] = LOCK * (1 - 0.5e-4)
+    with pytest.raises(lock.LockError, match="two unlocked points on each side"):
+        lock.fit(vin, frequency)
+    frequency[1] = LOCK * (1 - 2e-4)
+    lock.fit(vin, frequency)
+
+
+@pytest.mark.parametrize("repeat", [0, 1, 3, 5])
+def test_fit_refuses_two_equal_inputs(repeat):
+    # each point repeated in turn, both sides and inside the zone, out of order
+    vin, frequency = sweep([-12, -8, -5, 0, 5, 8])
+    vin = np.append(vin, vin[repeat])
+    frequency = np.append(frequency, frequency[repeat])
+    order = np.array([6, 2, 5, 0, 3, 1, 4])
+    with pytest.raises(lock.LockError, match="inputs must differ"):
+        lock.fit(vin[order], frequency[order])
+
+
+def test_fit_refuses_equal_inputs_with_different_frequencies():
+    vin, frequency = sweep([-8, -5, 5, 8, 12])
+    vin[4] = vin[3]
+    with pytest.raises(lock.LockError, match="inputs must differ"):
+        lock.fit(vin, frequency)
+
+
+def test_fit_takes_inputs_a_microvolt_apart():
+    vin, frequency = sweep([-8, -5, 5, 8])
+    vin = np.append(vin, vin[3] + 1e-6)
+    frequency = np.append(frequency, lock.adler(vin[4], LOCK, CENTRE, SLOPE, HALF))
+    assert lock.fit(vin, frequency).width_v == pytest.approx(5e-3, rel=1e-3)
+
+
+def test_report_names_a_crossing_with_too_few_points():
+    vin, frequency = sweep([-8, -5, -3, 3, 5, 8])
+    found = [("tt", value, freq) for value, freq in zip(vin, frequency)]
+    found += [("tt", 0.5 + 0.001 * index, 62.0e6 + 0.1e6 * index) for index in range(3)]
+    out = io.StringIO()
+    zones = lock.report(found, out=out)
+    printed = out.getvalue()
+    assert len(zones) == 1
+    assert "tt: 62.500 MHz, 3 points, too few to fit" in printed
+    with pytest.raises(lock.LockError, match="no crossing has four points"):
+        lock.report(found[-3:], out=io.StringIO())

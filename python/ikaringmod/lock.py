@@ -130,6 +130,7 @@ def report(found, out=sys.stdout):
     zones = []
     for (group, lock_hz), points in sorted(groups.items()):
         if len(points) < 4:
+            print(f"{group}: {lock_hz * 1e-6:.3f} MHz, {len(points)} points, too few to fit", file=out)
             continue
         vin, frequency = zip(*points)
         zone = fit(vin, frequency, lock_hz)

@@ -1,7 +1,12 @@
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from ikaringmod import ring_map
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from ikaringmod import ring_map  # noqa: E402
 
 VINS = [0.5, 0.6, 0.7, 0.8, 0.9]
 VTPS = np.round(np.arange(0.10, 1.0001, 0.01), 4)
@@ -213,3 +218,113 @@ def test_common_law_with_the_supply_scaled(tmp_path):
     assert best.scale == 0.8
     spans = [found.line.span for found in best.laws]
     assert max(spans) - min(spans) < 1e6
+
+
+# Searches on a narrow band of vtp about the laws of slope 0.815, which lies
+# between the points of a k grid ten times coarser than the fit's. Along
+# those laws the curve is a line with a bow that vanishes at one offset, and
+# any other k bends it by about 1% of span for each 0.005 of k.
+K_BEST = 0.815
+BAND = np.arange(-8, 9) * 1e-3
+
+
+def banded(vin, vtp, sign=1):
+    offset = vtp + K_BEST * vin - A0
+    bow = 5e11 * (offset - sign * 1e-3) ** 2 * (vin - 0.7) ** 2
+    start = 35e6 if sign > 0 else 75e6
+    return start - 6e9 * offset + (250e6 + sign * 1e10 * offset) * (vin - 0.5) + bow
+
+
+def write_band(folder, function, corner="slow", vdd=1.08, temp=0.0, vrep=0.5, shift=0.0):
+    paths = []
+    for vin in VINS:
+        samples = []
+        for step in BAND:
+            # the file keeps four decimals of vtp, so the frequency is taken there
+            vtp = round(A0 + shift - K_BEST * vin + step, 4)
+            frequency = function(vin, vtp - shift)
+            if frequency < 17e6:
+                samples.append(ring_map.Sample(vin, vtp, None))
+                break
+            samples.append(ring_map.Sample(vin, vtp, float(frequency)))
+        operating = ring_map.OperatingPoint(vin, vin - 0.008, 0.3, vrep, vrep - 0.004)
+        path = folder / f"{corner}_{temp:g}_{vin:g}.csv"
+        ring_map.write_column(path, corner, vdd, temp, operating, samples)
+        paths.append(path)
+    return paths
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_point_searches_pick_the_best_law(tmp_path, sign):
+    # With sign 1 the span grows with the offset until fmin reaches 20 MHz
+    # past +2 mV, and with sign -1 it grows the other way until fmax reaches
+    # 200 MHz past -2 mV. The bow vanishes at +1 or -1 mV, inside 100 MHz of span.
+    found = ring_map.read_map(write_band(tmp_path, lambda vin, vtp: banded(vin, vtp, sign)))
+    fit = ring_map.fit_point(ring_map.tabulate(found))
+
+    assert fit.widest.k == pytest.approx(K_BEST, abs=1e-9)
+    assert fit.widest.a == pytest.approx(A0 + sign * 2e-3, abs=1e-9)
+    assert fit.widest.line.span == pytest.approx(0.4 * (250e6 + 1e10 * 2e-3), rel=1e-6)
+
+    assert fit.straightest.k == pytest.approx(K_BEST, abs=1e-9)
+    assert fit.straightest.a == pytest.approx(A0 + sign * 1e-3, abs=1e-9)
+    assert fit.straightest.line.deviation_pct < 1e-4
+    assert fit.straightest.line.span == pytest.approx(104e6, rel=1e-6)
+
+    # the neighbouring offsets are 0.01% of span off a line, the neighbouring k
+    # (turned about the middle input) over 0.5%
+    for a, k, least in ((A0, K_BEST, 0.009), (A0 + sign * 2e-3, K_BEST, 0.009),
+                        (A0 + sign * 1e-3 - 0.0035, K_BEST - 0.005, 0.5),
+                        (A0 + sign * 1e-3 + 0.0035, K_BEST + 0.005, 0.5)):
+        assert ring_map.law(found, a, k).line.deviation_pct > least
+
+    coarse = ring_map.fit_point(ring_map.tabulate(found, k_values=ring_map.K_VALUES[::10]))
+    assert coarse.widest is None
+    assert coarse.straightest is None or coarse.straightest.line.deviation_pct > 0.5
+
+
+def test_lookup_between_grid_laws(tmp_path):
+    table = ring_map.tabulate(ring_map.read_map(write_band(tmp_path, banded)))
+    k = [K_BEST, K_BEST, K_BEST, K_BEST, 3.0]
+    deviation, span, fmin, _ = table.lookup(k, A0 + np.array([2, 1.5, 2.5, 3, 2]) * 1e-3)
+    # the span is linear in the offset, so midway it is exact
+    assert span[0] == pytest.approx(108e6, rel=1e-9)
+    assert span[1] == pytest.approx(106e6, rel=1e-9)
+    assert fmin[1] == pytest.approx(0.5 * (fmin[0] + banded(0.5, A0 + 1e-3 - K_BEST * 0.5)), rel=1e-9)
+    # next to a law under 20 MHz, and off the k grid
+    assert np.all(np.isnan(span[2:])) and np.all(np.isnan(deviation[2:]))
+
+
+def test_k_grid_holds_the_best_law():
+    assert np.any(np.isclose(ring_map.K_VALUES, K_BEST, atol=1e-9))
+    assert np.diff(ring_map.K_VALUES) == pytest.approx(0.005)
+
+
+def banded_points(folder, sign):
+    tables = []
+    for index, (_, vdd, temp, vrep) in enumerate(POINTS):
+        shift = (vdd - vrep) - (POINTS[0][1] - POINTS[0][3])
+        here = folder / str(index)
+        here.mkdir()
+        found = ring_map.read_map(write_band(here, lambda vin, vtp: banded(vin, vtp, sign),
+                                             vdd=vdd, temp=temp, vrep=vrep, shift=shift))
+        tables.append(ring_map.tabulate(found))
+    return tables
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_common_law_picks_the_best_of_the_band(tmp_path, sign):
+    # With s = 1 every point sits at the same offset in its band. delta puts
+    # that offset at a = vdd - Vrep - delta + 0.5 k: 0.0875 V at A0.
+    tables = banded_points(tmp_path, sign)
+    search = dict(scales=np.array([0.9, 1.0, 1.1]), deltas=np.round(np.arange(0.07, 0.105, 0.0005), 6),
+                  k0_values=np.array([K_BEST - 0.01, K_BEST, K_BEST + 0.01]), tc_values=np.array([0.0]))
+    reverse = {name: values[::-1] for name, values in search.items()}
+    for found in (ring_map.fit_common(tables, **search), ring_map.fit_common(tables[::-1], **reverse)):
+        widest, straightest = found["widest_0.5"], found["straightest_100"]
+        assert (widest.scale, widest.k0) == (1.0, K_BEST)
+        assert widest.delta == pytest.approx(0.0875 - sign * 2e-3, abs=1e-9)
+        assert all(law.line.span == pytest.approx(108e6, rel=1e-6) for law in widest.laws)
+        assert (straightest.scale, straightest.k0) == (1.0, K_BEST)
+        assert straightest.delta == pytest.approx(0.0875 - sign * 1e-3, abs=1e-9)
+        assert max(law.line.deviation_pct for law in straightest.laws) < 1e-4

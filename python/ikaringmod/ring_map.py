@@ -202,14 +202,34 @@ class Table:
     fmax: np.ndarray
 
     def lookup(self, k, a):
-        """Figures at the nearest grid law, nan off the grid."""
+        """Figures interpolated between the grid laws around k and a, nan off the grid or next to a nan.
+
+        A law between grid points would otherwise take the figures of its
+        nearest grid law, and a search could not tell the two apart.
+        """
         k, a = np.broadcast_arrays(np.asarray(k, dtype=float), np.asarray(a, dtype=float))
-        row = np.rint((k - self.k[0]) / (self.k[1] - self.k[0])).astype(int)
-        column = np.rint((a - self.a[0]) / VTP_STEP).astype(int)
-        inside = (row >= 0) & (row < self.k.size) & (column >= 0) & (column < self.a.size)
-        row, column = np.where(inside, row, 0), np.where(inside, column, 0)
-        figures = [np.where(inside, values[row, column], np.nan)
-                   for values in (self.deviation, self.span, self.fmin, self.fmax)]
+        inside = np.ones(k.shape, dtype=bool)
+        axes = []
+        for position, size in (((k - self.k[0]) / (self.k[1] - self.k[0]), self.k.size),
+                               ((a - self.a[0]) / VTP_STEP, self.a.size)):
+            # a law on the grid, within rounding, takes that grid law alone
+            lower = np.floor(position + 1e-6)
+            fraction = np.where(position - lower < 1e-6, 0.0, position - lower)
+            upper = lower + (fraction > 0)
+            inside &= (lower >= 0) & (upper < size)
+            axes.append((lower, upper, fraction))
+        (row_low, row_high, row_fraction), (column_low, column_high, column_fraction) = [
+            (np.where(inside, lower, 0).astype(int), np.where(inside, upper, 0).astype(int), fraction)
+            for lower, upper, fraction in axes]
+        corners = ((row_low, column_low, (1 - row_fraction) * (1 - column_fraction)),
+                   (row_low, column_high, (1 - row_fraction) * column_fraction),
+                   (row_high, column_low, row_fraction * (1 - column_fraction)),
+                   (row_high, column_high, row_fraction * column_fraction))
+
+        figures = []
+        for values in (self.deviation, self.span, self.fmin, self.fmax):
+            total = sum(np.where(weight > 0, weight * values[row, column], 0.0) for row, column, weight in corners)
+            figures.append(np.where(inside, total, np.nan))
         return tuple(figures)
 
 
@@ -327,12 +347,13 @@ def fit_common(tables, scales=np.arange(0.6, 1.61, 0.02), deltas=np.arange(-0.6,
 
     A law passes the screen when it is within the map everywhere, at or below
     0.5% of span and 200 MHz at every point, and gives at least 110 MHz of
-    span at each slow ("ss" or "slow") point. Laws are found on the grids of
-    the tables and then measured at their own k; one that then leaves a map
-    or goes under its floor is skipped. The passing law with the widest
-    smallest slow span wins. Whether or not one passes, the best figures are
-    traced too: the widest smallest slow span at each linearity in LEVELS
-    (worst point), and the best worst linearity at 110 and 100 MHz of slow span.
+    span at each slow ("ss" or "slow") point. Laws are found on figures
+    interpolated between the grid laws of the tables and then measured at
+    their own k and a; one that then leaves a map or goes under its floor is
+    skipped. The passing law with the widest smallest slow span wins.
+    Whether or not one passes, the best figures are traced too: the widest
+    smallest slow span at each linearity in LEVELS (worst point), and the
+    best worst linearity at 110 and 100 MHz of slow span.
 
     With scaled_supply the scale takes vdd along with Vrep, vtp = s (vdd -
     Vrep) - delta - k (vin - 0.5 V), which is what a complement generator
@@ -376,9 +397,9 @@ def fit_common(tables, scales=np.arange(0.6, 1.61, 0.02), deltas=np.arange(-0.6,
             for name, (mask, score, largest) in candidates.items():
                 values = np.where(mask, score, -np.inf if largest else np.inf)
                 held = best.get(name)
-                # The grid figures come from the nearest k, so a law at the
-                # edge of a column can leave the map when measured exactly.
-                # Such a law is dropped and the next best one tried.
+                # The grid figures are interpolated, so a law next to a
+                # bound can break it when measured exactly. Such a law is
+                # dropped and the next best one tried.
                 while True:
                     index = np.unravel_index(np.argmax(values) if largest else np.argmin(values), values.shape)
                     value = values[index]

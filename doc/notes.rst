@@ -1215,6 +1215,76 @@ Failures met:
   number (FL7). Every scalar argument is now checked and fails with the
   module's own error.
 
+Decision rows
+~~~~~~~~~~~~~
+
+The tune bench judges the comparators by the decisions they sample. At each
+rising edge of clk_sa inside the measured periods the post script takes the
+ring phase (0 deg where phi0 rises through mid-supply) and the eight
+outputs, read 1.9 ns later. Comparator k (0 to 3) should read 1 from k x 45
+deg and comparator 4 + s from s x 45 + 22.5 deg, each for 180 deg. A
+decision that differs from this ideal code while the phase lies more than
+11.25 deg (half a state) from that comparator's nearest ideal transition is
+a decision error, and row decision_phases holds the count over the nine
+inputs at zero. One input gives only 16 to 73 samples at tt, too few to
+place 16 transitions, so we count errors instead of fitting phases. The
+input crossings (decision_dev_deg) and the sampled phases pooled over the
+nine inputs are still printed, because they show how the phases move with
+frequency.
+
+Row undecided_samples adds two counts. A sample is missed at the latch when
+both outputs of the double-tail latch (out_p and out_n of every comparator)
+are below mid-supply at the falling clock edge, 2 ns after the clock
+source's rising edge, where the logic captures. The SR latch behind them
+holds its last value when the latch does not fire, so q alone never shows
+such a miss. The second count is of outputs between 30% and 70% of the
+supply when the bench reads them. tests/test_tune_bench.py runs the post
+script on synthetic records with a late comparator, a latch that never fires
+and a missing file.
+
+``signoff sim signoff/ikaringmod.toml tune --corner tt --at temp=0 -j 1
+--out runs/tune_tt0`` was run once on the schematic ring with the drawn
+wiring as its estimates. It took 415 s of one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 0 C, schematic
+   * - decision_dev_deg (input crossings, the former row, at most 11.25)
+     - 11.5
+   * - decision_dev_sampled_deg (pooled samples)
+     - 10.2
+   * - decision_mismatches (pooled samples)
+     - 6
+   * - decision_errors (row decision_phases, at most 0)
+     - 15
+   * - undecided at q
+     - 0
+   * - undecided at the latch
+     - 0
+   * - undecided_samples (at most 0)
+     - 0
+   * - fmin, fmax, span (MHz)
+     - 16.9, 92.6, 75.7
+   * - linearity (% of span)
+     - 0.66
+
+The errors fall at every input but 0.65, 0.80 and 0.85 V (6, 3, 1, 0, 1, 2,
+0, 0 and 2 from 0.50 to 0.90 V) and come from comparators 5 (4 errors) and 6
+(11) alone. Fitted to the 295 pooled samples, comparator 0 turns to 1 at 0.8
+deg and the comparators' transitions come in the order of the ideal code,
+which confirms the sign and the assignment. The phases are not evenly
+spaced. At 0.5 V the stage that drives phi3 and phi7 (24 fF of wiring
+against 8.6 fF) takes about 57 deg against 40 to 42 deg for the others, so
+phi2 rises about 9 deg early. Comparators 5 and 6 both take the phi2 pair,
+and their sampled transitions lie 14 to 18 deg early (rising at 49.9 and
+94.7 deg against 67.5 and 112.5 deg), earlier than their input crossings
+(51.8 to 60.6 and 92.8 to 102.9 deg over the nine inputs). Comparator 2
+turns at 78.2 deg, 11.8 deg early, but only 0.55 deg of that lies beyond
+half a state and no sample fell there. Neither the other corners nor 105 C
+were run with these rows.
+
 Ring tuning map
 ---------------
 

@@ -3,23 +3,29 @@
 * one half stage: gated inverter, tuning gate, reset pair
 .subckt ikaringmod_ring_half vdd vss in out vtn vtp run runb rsn rsp
 
+* Every device of the charging and falling paths is 2.4 times the first
+* cut's width, and the gate rppd 2.4 times wider. The drawn wiring and the
+* comparator inputs do not scale, so the ring speeds up by less than that:
+* with 14 fF of wiring on each phase the lowest frequency at slow and 0 C
+* rises from 12.4 to 21.6 MHz and the highest at fast and 0 C stays at
+* 179 MHz. The shape of the curve is the first cut's.
+
 * gated inverter
 * Its on-resistance bends the curve down and weakens at cold, the gate's
-* bow bends it up and grows at hot. These widths balance the two at tt
-* with the comparators' kickback copies loading the phases: 1.3/0.65 um
-* bowed up by 0.75% of span at 27 C, 0.8/0.4 um bent down by 0.46%.
-xpr p1 runb vdd vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.19p ps=2.68u pd=1.38u
-xpi x in p1 vdd sg13_lv_pmos w=1.0u l=0.13u as=0.19p ad=0.34p ps=1.38u pd=2.68u
-xni x in n1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.095p ad=0.17p ps=0.88u pd=1.68u
-xnr n1 run vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.095p ps=1.68u pd=0.88u
+* bow bends it up and grows at hot. The first cut's 1/0.5 um balanced the
+* two at tt with the comparators' kickback copies loading the phases.
+xpr p1 runb vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.456p ps=5.48u pd=2.78u
+xpi x in p1 vdd sg13_lv_pmos w=2.4u l=0.13u as=0.456p ad=0.816p ps=2.78u pd=5.48u
+xni x in n1 vss sg13_lv_nmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
+xnr n1 run vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.228p ps=3.08u pd=1.58u
 
 * tuning gate
-* 3.6 kohm of degeneration takes most of the bow out of the pMOS share
-xrs x gate vss rppd w=0.5u l=7u
+* 1.5 kohm of degeneration takes most of the bow out of the pMOS share
+xrs x gate vss rppd w=1.2u l=7u
 * small nMOS: it carries the falling edge but bows the curve above threshold
-xtn out vtn gate vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* pMOS dominant, minimum length for the most linear drive
-xtp out vtp gate vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xtn out vtn gate vss sg13_lv_nmos w=0.36u l=0.8u as=0.122p ad=0.122p ps=1.4u pd=1.4u
+* pMOS dominant, minimum length for the most linear drive, four fingers
+xtp out vtp gate vdd sg13_lv_pmos w=9.6u l=0.13u as=2.54p ad=1.82p ps=6.92u pd=1.52u ng=4
 
 * reset pair
 xrn out rsn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -35,16 +41,16 @@ xb vdd vss inb outb vtn vtp run runb rsnb rspb ikaringmod_ring_half
 * weak latch, pull-downs only
 * A pMOS half held the high side against the weak falling edge at the
 * bottom of the range and stalled the ring there, so it is left out.
-xla outa outb vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xlb outb outa vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xla outa outb vss vss sg13_lv_nmos w=0.36u l=1u as=0.122p ad=0.122p ps=1.4u pd=1.4u
+xlb outb outa vss vss sg13_lv_nmos w=0.36u l=1u as=0.122p ad=0.122p ps=1.4u pd=1.4u
 
 .ends
 
 .subckt ikaringmod_ring vdd vss vtn vtp run phi0 phi1 phi2 phi3 phi4 phi5 phi6 phi7
 
-* run buffer
-xbp runb run vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbn runb run vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* run buffer, twice the first cut's for the wider run pMOS on runb
+xbp runb run vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbn runb run vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * stages, held at phi = 1 0 0 0 0 1 1 1 with stage 1 pending
 x0 vdd vss phi3 phi7 phi0 phi4 vtn vtp run runb vss run runb vdd ikaringmod_ring_stage

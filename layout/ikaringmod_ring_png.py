@@ -9,8 +9,8 @@ LAYOUT = os.path.join(ROOT, "build", "layout", "ikaringmod_ring.gds")
 IMAGE = os.path.join(ROOT, "doc", "ikaringmod_ring.png")
 COLOURS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
-# wells, diffusion, poly and the four metals; the implants and markers hide the devices
-SHOWN = {(31, 0), (1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (19, 0), (29, 0), (49, 0)}
+# wells, diffusion, poly and the five metals; the implants and markers hide the devices
+SHOWN = {(31, 0), (1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (19, 0), (29, 0), (49, 0), (66, 0)}
 
 view = pya.LayoutView()
 view.load_layout(LAYOUT)

@@ -276,3 +276,85 @@ def test_crossing_slope_of_a_sine():
     assert tuning.crossing_slope(time, skewed, edges) == pytest.approx(0.6 * np.pi / 180, rel=1e-3)
     with pytest.raises(tuning.TuningError):
         tuning.crossing_slope(time, np.full(time.size, 0.2), edges)
+
+
+# phase spacing of the ring alone
+
+def spaced_phases(time, frequency, late=0.0, which=3):
+    """Eight sines each an eighth of a period behind the one before, one of them late by late seconds."""
+    return [sine(time, frequency, delay=k / (8 * frequency) + (late if k == which else 0.0)) for k in range(8)]
+
+
+def test_phase_delays_of_a_late_phase():
+    frequency = 25e6
+    time = np.linspace(0, 300e-9, 600001)
+    phases = spaced_phases(time, frequency, late=1e-9)
+    edges = tuning.whole_periods(time, phases[0], 0.6, 0.0, 0.36, skip=0, minimum=3).edges
+    delays = tuning.phase_delays(time, phases, 0.6, 0.36, edges)
+    # phi3 late by 1 ns: phi2 to phi3 takes 6 ns, phi3 to phi4 4 ns, the rest 5 ns
+    assert delays == pytest.approx([5e-9, 5e-9, 6e-9, 4e-9, 5e-9, 5e-9, 5e-9, 5e-9], abs=2e-12)
+    assert delays.sum() == pytest.approx(1 / frequency, rel=1e-6)
+    assert tuning.spread_pct(delays) == pytest.approx(40.0, rel=1e-3)
+
+    even = tuning.phase_delays(time, spaced_phases(time, frequency), 0.6, 0.36, edges)
+    assert tuning.spread_pct(even) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_phase_delays_need_phases_in_order():
+    frequency = 25e6
+    time = np.linspace(0, 300e-9, 60001)
+    phases = spaced_phases(time, frequency)
+    edges = tuning.whole_periods(time, phases[0], 0.6, 0.0, 0.36, skip=0, minimum=3).edges
+    swapped = phases[:1] + [phases[2], phases[1]] + phases[3:]
+    with pytest.raises(tuning.TuningError):
+        tuning.phase_delays(time, swapped, 0.6, 0.36, edges)
+    # a phase that never moves, as from a missing node
+    stuck = phases[:5] + [np.full(time.size, 0.1)] + phases[6:]
+    with pytest.raises(tuning.TuningError):
+        tuning.phase_delays(time, stuck, 0.6, 0.36, edges)
+    garbled = [wave.copy() for wave in phases]
+    garbled[4][100] = np.nan
+    with pytest.raises(tuning.TuningError):
+        tuning.phase_delays(time, garbled, 0.6, 0.36, edges)
+    with pytest.raises(tuning.TuningError):
+        tuning.phase_delays(time, phases[:1], 0.6, 0.36, edges)
+
+
+def test_spread_pct():
+    assert tuning.spread_pct([4.0, 5.0, 6.0]) == pytest.approx(40.0)
+    assert tuning.spread_pct([6.0, 4.0, 5.0]) == pytest.approx(40.0)
+    for bad in ([5.0], [5.0, 0.0], [5.0, -1.0], [5.0, np.nan]):
+        with pytest.raises(tuning.TuningError):
+            tuning.spread_pct(bad)
+
+
+def test_worst_in_either_order():
+    assert tuning.worst([1.0, 3.0, 2.0]) == (1, 3.0)
+    assert tuning.worst([3.0, 1.0]) == (0, 3.0)
+    assert tuning.worst([1.0, 3.0]) == (1, 3.0)
+    for bad in ([], [1.0, np.nan]):
+        with pytest.raises(tuning.TuningError):
+            tuning.worst(bad)
+
+
+def test_comparator_inputs_cross_on_the_grid():
+    frequency = 25e6
+    time = np.linspace(0, 300e-9, 600001)
+    phases = eight_phases(time, frequency)
+    edges = tuning.rising_edges(time, phases[0], 0.6, 0.36)
+    inputs = tuning.comparator_inputs(phases)
+    assert len(inputs) == 8
+    for comparator, difference in enumerate(inputs):
+        crossed = tuning.input_crossings(time, difference, edges)
+        expected = 45.0 * (comparator % 4) + (22.5 if comparator >= 4 else 0.0)
+        assert (crossed.rising_deg - expected + 180.0) % 360.0 - 180.0 == pytest.approx(0.0, abs=0.05)
+        assert crossed.falling_deg == pytest.approx(expected + 180.0, abs=0.05)
+
+
+def test_comparator_inputs_need_eight_equal_phases():
+    time = np.linspace(0, 100e-9, 1001)
+    phases = eight_phases(time, 25e6)
+    with pytest.raises(tuning.TuningError):
+        tuning.comparator_inputs(phases[:7])
+    with pytest.raises(tuning.TuningError):
+        tuning.comparator_inputs(phases[:7] + [phases[7][:-1]])

@@ -323,3 +323,65 @@ def crossing_levels(time, first, second, start=None):
     if found.size == 0:
         raise TuningError("the two waves never cross")
     return np.sort(0.5 * (np.interp(found, time, first) + np.interp(found, time, second)))
+
+
+# phase spacing of the ring alone
+
+def phase_delays(time, phases, level, rearm, edges):
+    """Mean time (s) from each phase's rising crossing of level to the next phase's, over the periods that edges bound.
+
+    phases are in order of lag, each meant to follow the one before by
+    1/len(phases) of a period, and edges are the first phase's rising
+    crossings (as whole_periods gives them). The last delay runs from the
+    last phase to the first phase's next edge, so the delays add up to the
+    mean period. Within every period each phase must cross once, in order.
+    """
+    time, waves = _record(time, *phases)
+    if len(waves) < 2:
+        raise TuningError("need at least two phases")
+    edges = _series("edges", edges)
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise TuningError("need at least two increasing edges")
+    found = [rising_edges(time, wave, level, rearm) for wave in waves[1:]]
+    delays = np.zeros((edges.size - 1, len(waves)))
+    for period in range(edges.size - 1):
+        now = edges[period]
+        for index, crossed in enumerate(found, start=1):
+            later = crossed[crossed > now]
+            if later.size == 0 or later[0] >= edges[period + 1]:
+                raise TuningError(f"phase {index} does not cross in order in period {period}")
+            delays[period, index - 1] = later[0] - now
+            now = later[0]
+        delays[period, -1] = edges[period + 1] - now
+    return delays.mean(axis=0)
+
+
+def spread_pct(values):
+    """Largest less smallest of positive values, in % of their mean."""
+    values = _series("values", values)
+    if values.size < 2 or np.any(values <= 0):
+        raise TuningError("need at least two positive values")
+    return float(100.0 * (values.max() - values.min()) / values.mean())
+
+
+def worst(values):
+    """Index and value of the largest of values, the first if several are equal."""
+    values = _series("values", values)
+    index = int(np.argmax(values))
+    return index, float(values[index])
+
+
+def comparator_inputs(phases):
+    """The eight comparators' input differences from the ring's eight phases, in comparator order.
+
+    Comparators 0 to 3 decide phik - phik+4, and 4 to 7 the summed pairs
+    (phik - phik+4) + (phik+1 - phik+5), which cross half a stage later.
+    """
+    if len(phases) != 8:
+        raise TuningError(f"need 8 phases, got {len(phases)}")
+    phases = [_series(f"phase {index}", wave) for index, wave in enumerate(phases)]
+    if len({wave.size for wave in phases}) != 1:
+        raise TuningError("the phases differ in length")
+    stage = [phases[k] - phases[k + 4] for k in range(4)]
+    summed = [phases[k] - phases[k + 4] + phases[k + 1] - phases[(k + 5) % 8] for k in range(4)]
+    return stage + summed

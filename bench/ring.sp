@@ -46,19 +46,20 @@ set wr_vecnames
 
 * Each input starts from its own operating point with the ring in reset.
 * Periods are counted from 25 ns after release, and there is time for four
-* periods at 90% of a line from 12 MHz at 0.5 V rising by 125 MHz/V, which
-* lies below the extracted ring at every corner (slow at 0 C starts at
-* 12.9 MHz, slow at 105 C rises by 124 MHz/V).
+* periods at 90% of a line from 26 MHz at 0.5 V rising by 250 MHz/V. The
+* slow corner set the line (signoff sim signoff/ikaringmod_ring.toml ring
+* --corner slow --at temp=0,105 on the extracted ring): 27.7 MHz at 0.5 V
+* and 0 C, and 70.4 MHz at 0.65 V and 105 C, where the line gives 63.5.
 let vins = vector(9) * 0.05 + 0.5
-let lowest = 0.9 * (12e6 + 125e6 * (vins - 0.5))
+let lowest = 0.9 * (26e6 + 250e6 * (vins - 0.5))
 let stops = 33n + 4 / lowest
 foreach point 0 1 2 3 4 5 6 7 8
   let vin_now = vins[$point]
   let stop_now = stops[$point]
   alter vin dc = $&vin_now
-  save phi0 phi4 vtp
+  save phi0 phi1 phi2 phi3 phi4 phi5 phi6 phi7 vtp
   tran 20p $&stop_now 0 100p
-  wrdata ring_{$point}.txt phi0 phi4 vtp
+  wrdata ring_{$point}.txt phi0 phi1 phi2 phi3 phi4 phi5 phi6 phi7 vtp
   echo "ring point $point vin $&vin_now"
   destroy all
 end

@@ -16,8 +16,11 @@ view = pya.LayoutView()
 view.load_layout(LAYOUT)
 view.load_layer_props(COLOURS)
 view.max_hier()
+# outlines only: the kit's fill patterns make the file several times larger
 for layer in view.each_layer():
     layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
+    if layer.visible:
+        layer.dither_pattern = 1
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")

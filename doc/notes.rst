@@ -1477,14 +1477,12 @@ Drawn ring
 The ring is drawn by ``layout/ikaringmod_ring.py``, a KLayout script that
 places the kit's SG13_dev PCells and draws every wire itself. ``make
 layout`` writes the GDS to build/layout/, and ``make layout-png`` the
-picture in doc/ikaringmod_ring.png. The device sizes are kept in one table
-at the top of the script, matching ``ip/ikaringmod_ring.sp``. The drawn
-ring is the first cut's: gated inverter, gate rppd, tuning gate and reset
-pair in each half. The tuning pMOS is drawn as two fingers of 2 um, which
-LVS takes as the schematic's single 4 um device. The same script also drew
-a candidate ring (falling-edge path beside the gate, no gate resistor),
-whose figures are kept below; it is not the product ring, because with the
-present complement generator it runs far above 225 MHz.
+picture below. The device sizes are kept in one table at the top of the
+script, matching ``ip/ikaringmod_ring.sp``, so the drawn ring is the
+widened one, with every device of the charging and falling paths and the
+gate rppd 2.4 times the first cut's width. The four-finger tuning pMOS
+comes out of extraction as four devices, which LVS merges into the
+schematic's one.
 
 .. image:: ikaringmod_ring.png
    :width: 800
@@ -1492,97 +1490,177 @@ present complement generator it runs far above 225 MHz.
 Floorplan
 ~~~~~~~~~
 
-One stage cell is placed four times side by side, all in one orientation,
-at a pitch of 31.6 um. Its two halves are one cell, placed as drawn and
-mirrored about the stage's centre line. Each half is one row of devices in
-signal order: the run and input pMOS with their well tap, the run and input
-nMOS with a substrate tap, the gate resistor lying along the row, the tuning and reset pMOS
-with a second well tap, and the tuning and reset nMOS with a second
-substrate tap. Metal3 tracks run along the row:
+One stage cell is placed four times at a pitch of 9.7 um, all in one
+orientation, with stage k at position 3 - k from the left. Its two halves
+are one cell, placed as drawn and mirrored about the stage's centre line.
+Each half is folded into an nMOS row next to the centre line and a pMOS row
+outside it, in four columns:
 
 .. list-table::
    :header-rows: 1
 
-   * - Side of the row
-     - Tracks, from the centre line out
-     - Reached by
-   * - towards the centre line
-     - stage input, run, runb, vss, vdd, vtn, vtp
-     - gates, on Metal2
-   * - away from it
-     - x node, output, vss, vdd
-     - sources, drains and taps, on Metal2
+   * - Column, from the left
+     - pMOS row
+     - nMOS row
+   * - input pair
+     - run and input pMOS, well tap above
+     - run and input nMOS
+   * - gate resistor
+     - the rppd, standing across both rows
+     -
+   * - tuning gate
+     - tuning pMOS, four fingers
+     - tuning nMOS, its source in line with the pMOS's first strip
+   * - reset pair
+     - reset pMOS, well tap above
+     - reset nMOS
 
-The supply, run and tuning tracks run the full pitch and abut between
-stages, so the tuning lines reach every stage alike. The two halves' copies
-of run, runb, vtn and vtp are joined where one gate's Metal2 runs on
-across the centre line to its mirror image, and the supplies where a tap's
-Metal2 drops through the inner vss or vdd track to its mirror image. A
-half's output drops on Metal2 at the stage's right edge onto the next
-stage's input track, so neighbouring stages connect by abutment. The phase
-tracks have 0.6 um gaps to their neighbours, the others 0.3 um.
+One poly line drives both input gates and is contacted below the nMOS row,
+next to the input track. The x node runs up the input pair's drain strips
+to the rppd's upper head, and the gate node runs from its lower head along
+Metal1 to the tuning sources. A Metal2 spine joins the tuning and reset
+drains to the output track. The Metal3 tracks of the upper half are:
 
-The latch pair sits on the centre line at the left of each stage, its two
-devices turned half a turn from each other, and connects to the stage's
-input tracks. Each stage cell therefore holds the latch of the stage before
-it, and the first stage's holds the last stage's across the crossover,
-which LVS sees as the same circuit. The reset gates end on Metal2 under the
-run, runb, vss and vdd lines, and the top cell picks one with a Via2 for
-each gate, so stage 2 starts low on side a with the same stage cell.
+.. list-table::
+   :header-rows: 1
 
-The crossover leaves each half of the last stage on its own side, returns
-along the outside of that half on Metal3 (9.7 um from the centre line), and
-comes down to the other side of the first stage on Metal4. The jogs at the
-two ends are mirrored, so both phases have the same length.
-The run buffer sits left of the first stage with its own taps. Every port
-is labelled on Metal3 (30/25) in the top cell. The cell is 137.4 by
-19.7 um (2706 um2).
+   * - Track
+     - Height from the centre line (um)
+     - Length
+   * - vss
+     - 0 (shared by the halves) and 1.75
+     - full pitch
+   * - stage input
+     - 1.0
+     - from the input riser to the input gates
+   * - vtn, run, runb
+     - 2.32, 3.16, 3.74
+     - full pitch
+   * - stage output
+     - 6.85
+     - from the output spine to the output riser
+   * - vtp, vdd
+     - 7.45, 8.1
+     - full pitch
 
-Extraction and sign-off
-~~~~~~~~~~~~~~~~~~~~~~~
+The full-pitch tracks abut from stage to stage, so the tuning lines reach
+every stage alike. The two halves' copies of each are joined on Metal4 at
+the left end of the ring, beside the run buffer. The latch pair sits on the
+centre line under the input tracks, its two devices turned half a turn
+from each other, and connects to the stage's inputs. Each stage cell
+therefore holds the latch of the stage before it, and the first stage's
+holds the last stage's, which LVS sees as the same circuit. A substrate
+tap on the centre line, between the tuning and reset columns, serves both
+halves. Each reset gate ends on a Metal2 stub across two tracks, and the
+top cell picks one with a Via2, so stage 2 starts low on side a with the
+same stage cell.
+
+Every hop leaves its stage's output track on a Metal4 riser 9.5 um from the
+stage's left edge, runs on Metal5 and comes down to the next stage's input
+track a pitch and 1.2 um further left. With stage k at position 3 - k, the
+three hops between neighbours run back over two pitches and the 1.2 um
+stagger (20.6 um of Metal5), and the crossover from position 0 to
+position 3 runs forward over two pitches less the stagger (18.2 um). Every
+Metal5 run lies between the input and output tracks, so its two risers add
+up to the same 5.85 um wherever it runs. The crossover leaves each half of
+the last stage on its own side, crosses the centre line on a Metal4 jog
+and arrives on the other side. The jogs add 3.1 um of Metal4 to each
+crossover phase, against the 2.4 um of Metal5 that its shorter run saves.
+They carry opposite phases, so they are 2 um apart (12 and 14 um from the
+left edge of position 0). The Metal5 heights are ordered so that each hop
+runs beside the others for about the same length:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Height (um)
+     - Side a
+     - Side b
+   * - 6.3
+     - stage 1 to 2 (phi5)
+     - phi1
+   * - 5.1
+     - stage 0 to 1 (phi0)
+     - phi4
+   * - 3.9
+     - crossover, leaving (phi7)
+     - crossover, leaving (phi3)
+   * - 2.7
+     - stage 2 to 3 (phi2)
+     - phi6
+   * - 1.55
+     - crossover, arriving (phi3)
+     - crossover, arriving (phi7)
+
+The run buffer sits left of the joins with its own taps. Every port is
+labelled on Metal3 (30/25) in the top cell, the phases on their output
+tracks. The cell is 48.40 by 17.68 um (855.7 um2).
+
+Wiring
+~~~~~~
 
 ``signoff extract signoff/ikaringmod_ring.toml`` gives these wiring
-capacitances (C only, every coupling counted on both nets; device junctions
-come from the drawn areas):
+capacitances (C only, every coupling capacitor counted on both its nets,
+device junctions from the drawn areas):
 
 .. list-table::
    :header-rows: 1
 
    * - Net
      - Wiring (fF)
-   * - phi0, phi1, phi2, phi4, phi5, phi6
-     - 8.6
+   * - phi0, phi4
+     - 7.40, 7.40
+   * - phi1, phi5
+     - 7.49, 7.49
+   * - phi2, phi6
+     - 7.64, 7.77
    * - phi3, phi7 (the crossover)
-     - 24.0
+     - 7.74, 7.74
    * - vtn, vtp
-     - 89.7, 64.9
-   * - run
-     - 68.9
+     - 30.67, 29.56
+   * - run, runb
+     - 34.42, 28.79
+   * - vdd, vss
+     - 39.10, 71.73
+   * - x nodes, gate nodes
+     - 1.34 to 1.36, 2.61 to 2.65
+   * - rppd bodies (floating in the netlist)
+     - 1.70 to 1.74
 
-The candidate ring's layout carried 10.8 fF on each phase and 22.6 fF on
-the crossover phases, since its falling-edge nMOS has the stage's input on
-its gate and its output on its drain, so both tracks reach it.
+The largest phase carries 1.049 times the smallest. About 2.4 fF of each
+phase goes to vss and 1.4 fF to its stage's gate node, and the rest to the
+tuning lines, the supplies and the neighbouring hops (0.5 to 0.7 fF
+between neighbouring Metal5 runs). phi3 and phi7 share 0.53 fF, mostly
+along their arriving runs and jogs. The tuning lines carry a third of the
+first drawing's, since the stage is 9.7 um wide instead of 31.6 um.
 
-The crossover phases carry nearly three times the others' wiring, so their
-stages are slower and the decision phases spread. The tuning lines carry
-more than the 20 fF each that the analog top estimates. With the candidate
-ring's layout as its load (45 fF on vtp), the complement generator's rows
-still held (``signoff sim signoff/ikaringmod.toml cg_loop --corner
-tt,slow,fast``: phase margin 66.4 to 75.7 deg, DC loop gain 37.46 to
-46.12 dB, 22 s of CPU for the twelve runs).
+Ring bench and sign-off
+~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff run signoff/ikaringmod_ring.toml -j 2`` runs the kit's DRC and
-LVS and the ring_fmax_block row. The row's bench, ``bench/ring.sp``, drives
-the extracted ring from the schematic bias and complement generator
+LVS with the port order checked, the crossover fault, and the bench's rows
+at three corners and two temperatures. The bench, ``bench/ring.sp``,
+drives the extracted ring from the schematic bias and complement generator
 through the 1 kohm sources of the tune bench, with the 1 pF input bypass,
-and loads each phase with 17.7 fF: four comparator gates of 2.92 fF each
-and the 6 fF route. The gate figure is the charge that one input of
-``ip/ikaringmod_sa.sp`` draws over a full swing, averaged over ten clock
-periods (``signoff sim signoff/ikaringmod.toml sa_load --corner
-tt,slow,fast``, 2.79, 2.92 and 3.02 fF at slow, tt and fast on the
-schematic). Each of the nine inputs starts from its own operating
-point. On the first cut's ring DRC and LVS pass and the row is met
-(``signoff run signoff/ikaringmod_ring.toml -j 2``, 210 s of CPU, extracted):
+and loads each phase with 17.7 fF, which is four comparator gates of
+2.92 fF each and the 6 fF route. Each of the nine inputs starts from its
+own operating point, and periods are counted from 25 ns after release. The
+window holds four periods at 90% of a line from 26 MHz at 0.5 V rising by
+250 MHz/V. The line lies at least 6% below the slow corner at both
+temperatures, so each input keeps three whole periods or more.
+
+Besides the tuning curve the bench prints two figures of the phases.
+half_stage_spread_pct is the spread (largest less smallest, in % of their
+mean) of the eight half-stage delays at the worst input. Each delay runs
+from one phase's rising mid-supply crossing to the next phase's, averaged
+over the measured periods. decision_dev_deg is the largest distance of
+the 16 comparator input crossings from the 22.5 degree grid over the nine
+inputs, found as the tune bench finds them. The project's row
+decision_phases holds it to 11.25 deg.
+
+DRC, LVS, extraction, the fault and decision_phases pass, and
+ring_fmax_block is missed at fast and 0 C (verdict SIGNOFF FAIL,
+extracted, 229 s of CPU and 119 s of wall time):
 
 .. list-table::
    :header-rows: 1
@@ -1592,219 +1670,110 @@ point. On the first cut's ring DRC and LVS pass and the row is met
      - fmax (MHz)
      - span (MHz)
      - linearity (% of span)
-   * - tt 0 C
-     - 17.08
-     - 93.69
-     - 76.61
-     - 0.50
-   * - tt 105 C
-     - 21.30
-     - 86.81
-     - 65.51
-     - 1.04
-   * - slow 0 C
-     - 12.90
-     - 68.97
-     - 56.08
-     - 0.49
-   * - slow 105 C
-     - 16.28
-     - 65.99
-     - 49.71
-     - 0.73
-   * - fast 0 C
-     - 22.81
-     - 117.24
-     - 94.43
-     - 1.28
-   * - fast 105 C
-     - 27.29
-     - 105.91
-     - 78.62
-     - 1.19
-
-The lowest frequency at slow and 0 C lies below the 15.6 MHz at which an
-early read wraps the phase, so the models configuration keeps simulating
-the ring's schematic (with the tuning lines' estimates) until the wiring
-is cut, and no tuning row runs on the extracted ring yet. On the candidate
-ring DRC and LVS passed too, and the row was missed at tt and fast
-(extracted, with the present complement generator):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - fmin (MHz)
-     - fmax (MHz)
-     - span (MHz)
-     - linearity (% of span)
-   * - tt 0 C
-     - 85.85
-     - 241.66
-     - 155.81
-     - 3.80
-   * - tt 105 C
-     - 85.16
-     - 220.84
-     - 135.68
-     - 3.07
-   * - slow 0 C
-     - 60.27
-     - 166.62
-     - 106.35
-     - 5.90
-   * - slow 105 C
-     - 61.01
-     - 158.61
-     - 97.61
-     - 4.68
-   * - fast 0 C
-     - 120.24
-     - 326.85
-     - 206.61
-     - 2.90
-   * - fast 105 C
-     - 116.94
-     - 291.40
-     - 174.46
-     - 2.33
-
-The comparators are capacitors here, so these linearity figures carry no
-kickback and are not the tuning_linearity row's. The ring is far above
-225 MHz on the schematic too (162 to 426 MHz at fast and 0 C, ``signoff sim
-signoff/ikaringmod_ring.toml ring --corner fast --at temp=0
---schematic``), so the row waits for the tuning law that goes with this
-ring, not for the layout.
-
-The extracted ring against the schematic
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-On the ring bench at tt and 27 C (``signoff sim
-signoff/ikaringmod_ring.toml ring --corner tt --at temp=27``, with and
-without ``--schematic``):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Ring
-     - fmin (MHz)
-     - fmax (MHz)
-     - span (MHz)
-     - linearity (% of span)
-   * - schematic
-     - 116.37
-     - 310.56
-     - 194.19
-     - 3.93
-   * - extracted
-     - 85.60
-     - 235.83
-     - 150.23
-     - 3.61
-
-The drawn ring runs about a quarter slower than its schematic. The same was
-measured on the first cut's ring, where adding the extracted wiring to the
-schematic as capacitors told the parts apart (ring bench, tt, 27 C): the
-schematic ran at 122.15 MHz, with 8.6 fF on every phase at 95.72 MHz, and
-with 15.4 fF more on phi3 and phi7 at 87.46 MHz, against 91.89 MHz
-extracted. A phase node of the schematic holds only about 30 fF, so the
-phase wiring costs about 22% and the long crossover another 9%. The ring
-must be sized with this wiring, or drawn tighter: most of a phase's wiring
-is the input and output tracks and the Metal2 drops that cross the six
-inner tracks.
-
-Tune bench at tt on the extracted ring
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-With the ring's layout key in ``signoff/ikaringmod.toml`` and the ring's
-inner wire estimates gone from the analog top, every bench that includes
-the ring simulates it extracted. ``signoff sim signoff/ikaringmod.toml
-tune --corner tt -j 1`` was run once on each drawn ring (folders
-runs/layout/tune_tt_first and runs/layout/tune_tt), against the schematic
-figures of the first cut's ring at tt and 0 C from main:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Ring
-     - fmin (MHz)
-     - fmax (MHz)
-     - span (MHz)
-     - linearity (% of span)
+     - half_stage_spread_pct
      - decision_dev_deg
-   * - first cut, schematic, 0 C (main)
-     - 24.2
-     - 127.5
-     - 103.3
-     - 0.23
-     -
-   * - first cut, extracted, 0 C
-     - 17.53
-     - 95.14
-     - 77.61
-     - 0.43
-     - 11.4
-   * - first cut, extracted, 105 C
-     - 21.72
-     - 88.02
-     - 66.30
-     - 0.97
-     - 12.4
-   * - chosen ring, extracted, 0 C
-     - 86.31
-     - 249.26
-     - 162.95
-     - 3.33
-     - 14.3
-   * - chosen ring, extracted, 105 C
-     - 85.81
-     - 227.42
-     - 141.61
-     - 2.89
-     - 18.5
+   * - tt 0 C
+     - 34.59
+     - 187.53
+     - 152.95
+     - 0.20
+     - 1.36
+     - 5.46
+   * - tt 105 C
+     - 42.84
+     - 169.14
+     - 126.30
+     - 1.00
+     - 1.01
+     - 3.50
+   * - slow 0 C
+     - 27.70
+     - 143.36
+     - 115.66
+     - 0.85
+     - 1.08
+     - 5.30
+   * - slow 105 C
+     - 34.26
+     - 133.05
+     - 98.80
+     - 0.56
+     - 0.87
+     - 3.36
+   * - fast 0 C
+     - 43.56
+     - 228.09
+     - 184.53
+     - 0.98
+     - 1.27
+     - 5.24
+   * - fast 105 C
+     - 52.48
+     - 200.72
+     - 148.25
+     - 1.21
+     - 1.07
+     - 3.35
 
-On the first cut's ring the layout alone takes a quarter of the span, which
-puts ring_span further out of reach. The chosen ring has the span, but with
-the present complement generator it misses ring_fmax and
-tuning_linearity at tt. The decision phases spread more on the extracted
-rings (no undecided samples), which the heavier crossover phases explain
-in part. Each tune run took about 9 CPU minutes (1093 and 1113 s for the
-two temperatures together).
+The half-stage delays lie within 1.4% of each other at every point. At
+vin = 0.5 V, phi0 and phi4, the phases with the least wiring, cross early
+at every point, which shortens the delay into them and lengthens the one
+out of them. The input crossings move furthest at vin = 0.5 V at every
+point and come within 0.1 to 0.6 deg at 0.9 V. That is mostly the ring's
+own waveform, since at low frequency the phases are nearly square and the
+summed pairs cross away from midway. On the schematic the same bench gives
+5.07 deg at tt and 0 C and half-stage delays within 0.08% (``signoff sim
+signoff/ikaringmod_ring.toml ring --corner tt --at temp=0 --schematic``,
+38.21 to 203.90 MHz), so at that point the drawn wiring adds about 0.4 deg
+and slows the ring by about 8%.
+
+The ring is faster than its sizing expected. The widths were scaled for
+14 fF of wiring on each phase, and this drawing carries 7.4 to 7.8 fF, so
+at fast and 0 C the ring reaches 228.09 MHz, over ring_fmax_block's
+225 MHz, and at fast and 105 C 200.72 MHz.
 
 Failures met
 ~~~~~~~~~~~~
 
-* LVS found vdd shorted to run. The reset gates' Metal2 ends carried a
-  Via2 onto the run line inside the half cell, and the top cell added its
-  own pick on top. The half cell now draws no via there.
-* DRC found NBL.a on the well taps, which were 1 by 0.5 um, and pSD.b in
-  the 0.24 um gaps between the pMOS PCells' own pSD. The taps are now
-  1 by 1 um and one pSD covers each group of pMOS.
-* The first crossover returned both phases on Metal4 0.5 um either side of
-  the centre line. They carry opposite phases and coupled 13.5 fF, so the
-  returns were moved outside the halves (0.8 fF left). Metal5 instead of
-  Metal3 for the returns saved only 1.3 fF and was not kept.
-* The first floorplan of the first cut's ring grouped all pMOS in one well
-  and put the latch over the gate resistor, with its wires across both
-  halves. Each phase carried 16.7 fF of wiring and the ring ran at
-  83.5 MHz against the schematic's 122.1 MHz (ring bench, tt, 27 C).
-  Ordering the half by signal, moving the latch onto the input tracks and
-  widening the gaps round the phase tracks brought the phase wiring to
-  8.6 fF and the ring to 91.9 MHz. That layout passed DRC, LVS and the row
-  (65.99 to 117.24 MHz over the corners) and is in the history of
-  ``layout/ikaringmod_ring.py``.
-* While the half was reordered the input nMOS lost its gate contact, which
-  LVS reported as a missing gate on every phase.
+* DRC found NBL.b twice. The kit's ntap draws nBuLay, and the reset
+  column's tap was 0.68 um from the next stage's input-pair tap, where
+  1.5 um is needed. It now sits further left, over the reset pMOS. The
+  deck also makes nBuLay 1 um inside any well more than about 3 um across,
+  which put some under the tuning pMOS, 0.9 um from the same tap's. The
+  taps were raised to 7.6 um, and vdd and vtp changed places so that vdd
+  lies over them.
+* DRC found M1.a where the reset pMOS's source strip met the tap's Metal1
+  in a 0.02 um sliver. A Metal1 bridge now covers the joint.
+* LVS found vss shorted to phi2 and phi6 when the stagger was widened to
+  1.6 um, because the first stage's input riser landed on the vss join at
+  the left end. The joins are now placed from the input riser.
+* The first order of the Metal5 runs (the crossover nearest the centre
+  line, then the hops in signal order) gave 7.53 to 8.10 fF, a ratio of
+  1.076. The hop from stage 1 to 2 had a neighbour along its whole length
+  on both sides, and the crossover phases hardly any. The present order
+  gives 1.049. Staggers of 1.6 and 2.0 um gave 1.046 and 1.044 with 0.1 to
+  0.2 fF more on every phase, and other jog positions 1.062 to 1.069, so
+  1.2 um and the jogs at 12 and 14 um were kept.
+* ring_fmax_block is missed at fast and 0 C (228.09 MHz). The drawing is
+  not the place to mend it, since the widths are the schematic's. We
+  estimated the widening that would fit in a scratch copy of the project,
+  not committed. The ring bench ran on the schematic at fast and at slow,
+  0 C, with 7.6 fF more on each phase and the widths scaled, and the
+  results were corrected by the extracted ring's ratio to that schematic
+  at 2.4 times (1.085 at fast, 1.078 at slow). At 2.0 times the first
+  cut's widths the ring would reach about 208 MHz at fast, and at 1.85
+  times about 200 MHz, with about 23.5 MHz at slow. A smaller widening
+  also shrinks the span, which is 98.8 MHz at slow and 105 C already.
 
 Layout fault
 ~~~~~~~~~~~~
 
-``tests/faults/ring_crossover_exchanged.patch`` lands both crossover
-returns on their own side, the slip of exchanging the two arriving wires,
-so the last stage feeds the first without the inversion. It is planted by
-``signoff run signoff/ikaringmod_ring.toml`` (entry crossover_exchanged,
-built with ``make layout``) and caught by LVS, which finds the first
-stage's inputs exchanged.
+``tests/faults/ring_crossover_exchanged.patch`` turns each crossover jog
+back to its own side, the slip of writing side for -side, so the last
+stage feeds the first without the inversion. It is planted by ``signoff run
+signoff/ikaringmod_ring.toml`` (entry crossover_exchanged, built with
+``make layout``) and caught by LVS, which finds the first stage's gate
+resistors wired differently.
 
 CPU
 ~~~
@@ -1817,26 +1786,42 @@ CPU
    * - ``make layout`` (KLayout, PCells)
      - 2 s
    * - DRC, kit deck
-     - 8 to 10 s
+     - 10 to 12 s
    * - LVS and extraction
-     - 1 to 3 s each
+     - 1 s each
    * - ring bench, one corner and temperature
-     - 33 to 44 s
+     - 26 to 30 s (52 s with the old window)
    * - ``signoff run signoff/ikaringmod_ring.toml -j 2``, whole
-     - 246 s (129 s of wall time)
-   * - comparator load bench, three corners
-     - 23 s
+     - 229 s (119 s of wall time)
+   * - the sizing estimate, six schematic runs
+     - 139 s
+
+The earlier drawing
+~~~~~~~~~~~~~~~~~~~
+
+The first drawing, with the first cut's sizes, placed the four stages in a
+row in signal order, each half one row of devices, at a pitch of 31.6 um
+(137.4 by 19.7 um). Its crossover returned along the whole row, so phi3
+and phi7 carried 24.0 fF of wiring against 8.6 fF on the other six, vtn
+89.7 fF, vtp 64.9 fF and run 68.9 fF. On the ring bench it ran from
+12.90 MHz (slow, 0 C) to 117.24 MHz (fast, 0 C), with 49.71 to 94.43 MHz
+of span, about a quarter slower than its schematic. The tune bench on it
+at tt put the input crossings 11.4 deg (0 C) and 12.4 deg (105 C) off the
+grid. A candidate ring with a falling-edge path and no gate resistor,
+drawn by the same script, carried 10.8 fF on each phase and 22.6 fF on the
+crossover phases. Both are in the history of ``layout/ikaringmod_ring.py``.
 
 Drawn wiring in the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 While the models configuration simulates the ring's schematic, the analog
-top carries the drawn ring's extracted wiring as its estimates: 8.6 fF on
-each phase, 24.0 fF on phi3 and phi7, 89.7 fF on vtn and 64.9 fF on vtp,
-on top of the 6 fF routes from the ring to the comparators. The tune
-bench's window is sized from a line below the extracted ring at every
-corner (12 MHz at 0.5 V, rising by 125 MHz/V), so each input keeps three
-whole periods at slow.
+top carries the first drawing's extracted wiring as its estimates: 8.6 fF
+on each phase, 24.0 fF on phi3 and phi7, 89.7 fF on vtn and 64.9 fF on vtp,
+on top of the 6 fF routes from the ring to the comparators. These are
+higher than the present drawing's. The tune bench's window is sized from a
+line below the first drawing's extracted ring at every corner (12 MHz at
+0.5 V, rising by 125 MHz/V), so each input keeps three whole periods at
+slow.
 
 The complement generator's loop with those tuning-line loads (``signoff
 sim signoff/ikaringmod.toml cg_loop --corner tt,slow,fast --at

@@ -3,29 +3,28 @@
 * one half stage: gated inverter, tuning gate, reset pair
 .subckt ikaringmod_ring_half vdd vss in out vtn vtp run runb rsn rsp
 
-* Every device of the charging and falling paths is 2.4 times the first
-* cut's width, and the gate rppd 2.4 times wider. The drawn wiring and the
-* comparator inputs do not scale, so the ring speeds up by less than that:
-* with 14 fF of wiring on each phase the lowest frequency at slow and 0 C
-* rises from 12.4 to 21.6 MHz and the highest at fast and 0 C stays at
-* 179 MHz. The shape of the curve is the first cut's.
+* Every device of the charging and falling paths is 1.6 times the first
+* cut's width, and the gate rppd 1.6 times wider, so the curve keeps the
+* first cut's shape. The drawn wiring and the comparator inputs do not
+* scale with it: 1.6 puts the drawn ring between 20 and 200 MHz at every
+* corner point (2.4 reached 228 MHz at fast and 0 C).
 
 * gated inverter
 * Its on-resistance bends the curve down and weakens at cold, the gate's
 * bow bends it up and grows at hot. The first cut's 1/0.5 um balanced the
 * two at tt with the comparators' kickback copies loading the phases.
-xpr p1 runb vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.456p ps=5.48u pd=2.78u
-xpi x in p1 vdd sg13_lv_pmos w=2.4u l=0.13u as=0.456p ad=0.816p ps=2.78u pd=5.48u
-xni x in n1 vss sg13_lv_nmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
-xnr n1 run vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.228p ps=3.08u pd=1.58u
+xpr p1 runb vdd vdd sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.304p ps=3.88u pd=1.98u
+xpi x in p1 vdd sg13_lv_pmos w=1.6u l=0.13u as=0.304p ad=0.544p ps=1.98u pd=3.88u
+xni x in n1 vss sg13_lv_nmos w=0.8u l=0.13u as=0.152p ad=0.272p ps=1.18u pd=2.28u
+xnr n1 run vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.152p ps=2.28u pd=1.18u
 
 * tuning gate
-* 1.5 kohm of degeneration takes most of the bow out of the pMOS share
-xrs x gate vss rppd w=1.2u l=7u
+* 2.2 kohm of degeneration takes most of the bow out of the pMOS share
+xrs x gate vss rppd w=0.8u l=7u
 * small nMOS: it carries the falling edge but bows the curve above threshold
-xtn out vtn gate vss sg13_lv_nmos w=0.36u l=0.8u as=0.122p ad=0.122p ps=1.4u pd=1.4u
+xtn out vtn gate vss sg13_lv_nmos w=0.24u l=0.8u as=0.082p ad=0.082p ps=1.16u pd=1.16u
 * pMOS dominant, minimum length for the most linear drive, four fingers
-xtp out vtp gate vdd sg13_lv_pmos w=9.6u l=0.13u as=2.54p ad=1.82p ps=6.92u pd=1.52u ng=4
+xtp out vtp gate vdd sg13_lv_pmos w=6.4u l=0.13u as=1.7p ad=1.22p ps=5.32u pd=1.52u ng=4
 
 * reset pair
 xrn out rsn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -41,8 +40,8 @@ xb vdd vss inb outb vtn vtp run runb rsnb rspb ikaringmod_ring_half
 * weak latch, pull-downs only
 * A pMOS half held the high side against the weak falling edge at the
 * bottom of the range and stalled the ring there, so it is left out.
-xla outa outb vss vss sg13_lv_nmos w=0.36u l=1u as=0.122p ad=0.122p ps=1.4u pd=1.4u
-xlb outb outa vss vss sg13_lv_nmos w=0.36u l=1u as=0.122p ad=0.122p ps=1.4u pd=1.4u
+xla outa outb vss vss sg13_lv_nmos w=0.24u l=1u as=0.082p ad=0.082p ps=1.16u pd=1.16u
+xlb outb outa vss vss sg13_lv_nmos w=0.24u l=1u as=0.082p ad=0.082p ps=1.16u pd=1.16u
 
 .ends
 

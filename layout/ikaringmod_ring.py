@@ -16,52 +16,19 @@ OUTPUT = os.path.join(ROOT, "build", "layout", "ikaringmod_ring.gds")
 
 # device sizes, as in ip/ikaringmod_ring.sp: PCell, w, l, fingers
 DEVICES = {
-    "pr": ("pmos", "2.4u", "0.13u", 1),
-    "pi": ("pmos", "2.4u", "0.13u", 1),
-    "ni": ("nmos", "1.2u", "0.13u", 1),
-    "nr": ("nmos", "1.2u", "0.13u", 1),
-    "rs": ("rppd", "1.2u", "7u", 1),
-    "tn": ("nmos", "0.36u", "0.8u", 1),
-    "tp": ("pmos", "9.6u", "0.13u", 4),
+    "pr": ("pmos", "1.6u", "0.13u", 1),
+    "pi": ("pmos", "1.6u", "0.13u", 1),
+    "ni": ("nmos", "0.8u", "0.13u", 1),
+    "nr": ("nmos", "0.8u", "0.13u", 1),
+    "rs": ("rppd", "0.8u", "7u", 1),
+    "tn": ("nmos", "0.24u", "0.8u", 1),
+    "tp": ("pmos", "6.4u", "0.13u", 4),
     "rn": ("nmos", "0.3u", "0.13u", 1),
     "rp": ("pmos", "0.3u", "0.13u", 1),
-    "latch": ("nmos", "0.36u", "1u", 1),
+    "latch": ("nmos", "0.24u", "1u", 1),
     "bp": ("pmos", "2u", "0.13u", 1),
     "bn": ("nmos", "1u", "0.13u", 1),
 }
-
-# half stage floorplan, um from the stage's centre line
-# Columns from the left: input pair, gate rppd, tuning pMOS over tuning
-# nMOS, reset pMOS over reset nMOS. The nMOS row lies next to the centre
-# line, the pMOS row with its well taps outside it.
-INPUT, RESISTOR, TUNING, RESET = 0.5, 2.7, 4.7, 7.44
-NROW, PROW, TAPROW = 1.6, 4.1, 7.6
-RESISTOR_BOTTOM = 0.9
-PITCH = 9.7
-
-# Metal3 tracks of the upper half, by height
-IN, VSS, VTN, RUN, RUNB, OUT, VTP, VDD = 1.0, 1.75, 2.32, 3.16, 3.74, 6.85, 7.45, 8.1
-FULL_PITCH = (VSS, VTN, RUN, RUNB, VDD, VTP)
-
-# phase hops
-# Each stage's output rises on Metal4 at OUTPUT_RISER, runs on Metal5 and
-# comes down at INPUT_RISER of the stage it feeds, a pitch and STAGGER to
-# the left of the output riser of the same stage.
-OUTPUT_RISER = 9.5
-STAGGER = 1.2
-INPUT_RISER = OUTPUT_RISER - PITCH - STAGGER
-
-# Metal5 heights of the hops
-# Every hop lies between the input and output tracks, so its two risers add
-# up to the same length wherever it runs. The crossover arrives on the
-# lowest, to keep its jogs across the centre line short, and the order
-# evens out how much of each hop runs beside another.
-ARRIVE, LAST, LEAVE, FIRST, MIDDLE = 1.55, 2.7, 3.9, 5.1, 6.3
-HOP_HEIGHTS = {"first": FIRST, "middle": MIDDLE, "last": LAST}
-JOGS = (12.0, 14.0)
-
-# latch, centred on the line under the input tracks
-LATCH = -1.3
 
 # layers
 LAYERS = {
@@ -70,9 +37,144 @@ LAYERS = {
     "via4": (66, 0), "metal5": (67, 0), "nwell": (31, 0), "psd": (14, 0), "metal3_text": (30, 25),
 }
 
+# spacings, um
+REACH = 0.36        # gate pad centre beyond the channel
+POLY_SPACE = 0.18
+METAL1_SPACE = 0.18
+NBL_SPACE = 1.5     # between the ntaps' nBuLay
+
 layout = pya.Layout()
 layout.dbu = 0.001
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+pcells = {}
+
+
+def pcell(kind, params):
+    key = (kind, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(kind, "SG13_dev", params)
+    return pcells[key]
+
+
+def device_cell(key):
+    kind, width, length, fingers = DEVICES[key]
+    params = {"w": width, "l": length}
+    if kind != "rppd":
+        params["ng"] = str(fingers)
+    return pcell(kind, params)
+
+
+def tap_cell(kind):
+    size = "0.5u" if kind == "ptap1" else "1u"
+    return pcell(kind, {"w": size, "l": size})
+
+
+# device geometry, read from the PCells
+
+def shapes(cell, name):
+    found = []
+    walk = cell.begin_shapes_rec(layer[name])
+    while not walk.at_end():
+        found.append(walk.shape().dbbox().transformed(walk.dtrans()))
+        walk.next()
+    return found
+
+
+def extent(key, name):
+    boxes = shapes(device_cell(key), name)
+    total = boxes[0]
+    for item in boxes[1:]:
+        total = total + item
+    return total
+
+
+def strips(key):
+    """Centres of the source and drain strips, from the left."""
+    return sorted({round(item.center().x, 3) for item in shapes(device_cell(key), "metal1")})
+
+
+def gates(key):
+    """Left and right edges of the gate fingers."""
+    return sorted({(round(item.left, 3), round(item.right, 3)) for item in shapes(device_cell(key), "poly")})
+
+
+def height(key):
+    return extent(key, "activ").height()
+
+
+def channel(key):
+    """Bottom and top of the gate's channel; a narrow device keeps 0.3 um at its contacts."""
+    kind, width, length, fingers = DEVICES[key]
+    finger = float(width.rstrip("u")) / fingers
+    middle = extent(key, "activ").center().y
+    return middle - finger / 2, middle + finger / 2
+
+
+def centre(key, finger=0):
+    left, right = gates(key)[finger]
+    return (left + right) / 2
+
+
+FINGER = strips("pr")[1] - strips("pr")[0]
+STRIP = shapes(device_cell("pr"), "metal1")[0].width() / 2
+
+# half stage floorplan, um from the stage's centre line
+# Columns from the left: input pair, gate rppd, tuning pMOS over tuning
+# nMOS, reset pMOS over reset nMOS. The nMOS row lies next to the centre
+# line, the pMOS row with its well taps outside it.
+INPUT = 0.5
+RESISTOR = INPUT + FINGER + extent("pi", "nwell").right + 0.57
+TUNING = RESISTOR + extent("rs", "poly").right + 0.8
+RESET = TUNING + extent("tp", "activ").right + 0.4
+INPUT_TAP, RESET_TAP = INPUT - 0.1, RESET - 0.32
+NBL = tap_cell("ntap1").dbbox()
+# The kit's ntap draws nBuLay, so the reset column's tap and the next
+# stage's input-pair tap must lie NBL_SPACE apart.
+PITCH = round(RESET_TAP + NBL.right + NBL_SPACE - INPUT_TAP - NBL.left, 3)
+
+# rows and Metal3 tracks of the upper half, by height
+# The rppd's 7 um sets the half's height, so the full-pitch tracks are
+# spread into the room it leaves above the rows, to keep their coupling
+# to each other down. Each pitch is from the track below.
+SPREAD = {"vtn": 0.57, "run": 0.84, "runb": 0.58, "vtp": 0.6, "vdd": 0.65}
+IN = 1.0
+NROW = 1.6
+VSS = NROW + height("rn") / 2
+VTN = max(NROW + channel("tn")[1] + REACH, VSS + SPREAD["vtn"])
+RUN = max(NROW + channel("nr")[1] + REACH, VTN + SPREAD["run"])
+RUNB = RUN + SPREAD["runb"]
+PROW = RUNB + REACH - channel("pr")[0]
+GATE_BAR = PROW + extent("tp", "poly").top
+OUT = GATE_BAR + 0.17
+VTP = OUT + SPREAD["vtp"]
+VDD = VTP + SPREAD["vdd"]
+TAPROW = VDD - 0.5
+FULL_PITCH = (VSS, VTN, RUN, RUNB, VDD, VTP)
+
+# The rppd is the tallest part of the half. Its lower head comes as close
+# to the mirrored half's as poly spacing allows.
+RESISTOR_BOTTOM = POLY_SPACE / 2 - extent("rs", "poly").bottom
+
+# phase hops
+# Each stage's output rises on Metal4 at OUTPUT_RISER, runs on Metal5 and
+# comes down at INPUT_RISER of the stage it feeds, a pitch and STAGGER to
+# the left of the output riser of the same stage.
+OUTPUT_RISER = PITCH - 0.2
+STAGGER = 1.2
+INPUT_RISER = OUTPUT_RISER - PITCH - STAGGER
+
+# Metal5 heights of the hops
+# Every hop lies between the input and output tracks, so its two risers add
+# up to the same length wherever it runs. The crossover arrives on the
+# lowest, to keep its jogs across the centre line short, and the order
+# evens out how much of each hop runs beside another.
+ARRIVE, LAST, LEAVE, FIRST, MIDDLE = (round(IN + (OUT - IN) * (k + 0.5) / 5, 2) for k in range(5))
+HOP_HEIGHTS = {"first": FIRST, "middle": MIDDLE, "last": LAST}
+JOGS = (PITCH + 2.3, PITCH + 4.3)
+
+# latch, centred on the line under the input tracks
+LATCH = -1.3
+LATCH_ROW = 0.15
 
 
 def box(cell, name, x1, y1, x2, y2):
@@ -83,23 +185,16 @@ def square(cell, name, x, y, size):
     box(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
+def place(cell, child, x, y, trans=pya.DTrans.R0):
+    cell.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(trans, pya.DVector(x, y))))
+
+
 def device(cell, key, x, y, trans=pya.DTrans.R0):
-    kind, width, length, fingers = DEVICES[key]
-    if kind == "rppd":
-        params = {"w": width, "l": length}
-    else:
-        params = {"w": width, "l": length, "ng": str(fingers)}
-    pcell = layout.create_cell(kind, "SG13_dev", params)
-    cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(trans, pya.DVector(x, y))))
+    place(cell, device_cell(key), x, y, trans)
 
 
 def tap(cell, kind, x, y):
-    if kind == "ptap1":
-        params = {"w": "0.5u", "l": "0.5u"}
-    else:
-        params = {"w": "1u", "l": "1u"}
-    pcell = layout.create_cell(kind, "SG13_dev", params)
-    cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(pya.DVector(x, y))))
+    place(cell, tap_cell(kind), x, y)
 
 
 def landing(cell, name, x, y, across=False):
@@ -123,11 +218,12 @@ def stack(cell, x, y, across=False):
     square(cell, "via2", x, y, 0.19)
 
 
-def gate(cell, left, right, edge, side, centre=None):
+def gate(cell, left, right, edge, side, centre=None, pad=None):
     """Poly pad off the end of a gate, up to Via1; returns the pad's centre."""
     if centre is None:
         centre = (left + right) / 2
-    pad = edge + side * 0.36
+    if pad is None:
+        pad = edge + side * REACH
     box(cell, "poly", max(left, centre - 0.15), edge, min(right, centre + 0.15), pad)
     square(cell, "poly", centre, pad, 0.3)
     square(cell, "cont", centre, pad, 0.16)
@@ -155,101 +251,124 @@ def riser(cell, x, start, end, name="metal4"):
     box(cell, name, x - 0.15, min(start, end) - 0.15, x + 0.15, max(start, end) + 0.15)
 
 
+def strip(cell, x, bottom, top):
+    box(cell, "metal1", x - STRIP, bottom, x + STRIP, top)
+
+
 # one half stage
 half = layout.create_cell("ikaringmod_ring_half")
 
 # input pair: vdd, run pMOS, input pMOS, x node; the nMOS below it the same
 x = INPUT
+source, drain = x + strips("pr")[0], x + FINGER + strips("pi")[-1]
 device(half, "pr", x, PROW)
-device(half, "pi", x + 0.51, PROW)
+device(half, "pi", x + FINGER, PROW)
 device(half, "nr", x, NROW)
-device(half, "ni", x + 0.51, NROW)
-stack(half, x + 0.15, VSS)
-gate(half, x + 0.34, x + 0.47, NROW + 1.2, 1)
-stack(half, x + 0.405, RUN, across=True)
-gate(half, x + 0.34, x + 0.47, PROW, -1)
-stack(half, x + 0.405, RUNB, across=True)
+device(half, "ni", x + FINGER, NROW)
+stack(half, source, VSS)
+left, right = gates("nr")[0]
+gate(half, x + left, x + right, NROW + channel("nr")[1], 1, pad=RUN)
+stack(half, x + centre("nr"), RUN, across=True)
+gate(half, x + left, x + right, PROW + channel("pr")[0], -1)
+stack(half, x + centre("pr"), RUNB, across=True)
 
 # one poly line drives both input gates, contacted below the nMOS
-box(half, "poly", x + 0.85, NROW + 1.2, x + 0.98, PROW)
-centre, pad = gate(half, x + 0.85, x + 0.98, NROW, -1)
-stub(half, centre, pad, IN)
-input_end = centre + 0.15
+left, right = (x + FINGER + item for item in gates("ni")[0])
+box(half, "poly", left, NROW + channel("ni")[1], right, PROW + channel("pi")[0])
+input_gate, pad = gate(half, left, right, NROW + channel("ni")[0], -1)
+stub(half, input_gate, pad, IN)
+input_end = input_gate + 0.15
 
 # x node up the drain strips and over to the rppd's upper head
-box(half, "metal1", x + 1.09, NROW, x + 1.25, RESISTOR_BOTTOM + 7.43)
-box(half, "metal1", x + 1.09, RESISTOR_BOTTOM + 7.13, RESISTOR + 0.1, RESISTOR_BOTTOM + 7.43)
+head = extent("rs", "metal1")
+strip(half, drain, NROW, RESISTOR_BOTTOM + head.top)
+box(half, "metal1", drain - STRIP, RESISTOR_BOTTOM + head.top - 0.3, RESISTOR + 0.1, RESISTOR_BOTTOM + head.top)
 
 # well tap, joined to the run pMOS source
-tap(half, "ntap1", x - 0.1, TAPROW)
-box(half, "metal1", x + 0.07, PROW + 2.4, x + 0.23, TAPROW + 0.1)
+tap(half, "ntap1", INPUT_TAP, TAPROW)
+strip(half, source, PROW + height("pr"), TAPROW + 0.1)
 stack(half, x + 0.4, VDD)
-box(half, "nwell", x - 0.31, PROW - 0.31, x + 1.63, TAPROW)
+box(half, "nwell", x + extent("pr", "nwell").left, PROW + extent("pr", "nwell").bottom,
+    x + FINGER + extent("pi", "nwell").right, TAPROW)
 
 # gate rppd, standing between the input pair and the tuning gate
 device(half, "rs", RESISTOR, RESISTOR_BOTTOM)
 
 # tuning pMOS: sources (gate node) on the outer and middle strips, drains (out) between
 x = TUNING
+tuning_strips = [x + item for item in strips("tp")]
+sources, drains = tuning_strips[0::2], tuning_strips[1::2]
 device(half, "tp", x, PROW)
-for strip in (0.07, 1.09, 2.11):
-    box(half, "metal1", x + strip, PROW - 0.48, x + strip + 0.16, PROW)
-box(half, "metal1", x + 0.07, PROW - 0.48, x + 2.27, PROW - 0.18)
-box(half, "poly", x + 0.34, PROW + 2.58, x + 2.15, PROW + 2.9)
+for item in sources:
+    strip(half, item, PROW - 0.48, PROW)
+box(half, "metal1", sources[0] - STRIP, PROW - 0.48, sources[-1] + STRIP, PROW - 0.18)
+first, last = gates("tp")[0], gates("tp")[-1]
+box(half, "poly", x + first[0], GATE_BAR, x + last[1] + 0.15, GATE_BAR + 0.32)
 for name, size in (("cont", 0.16), ("metal1", 0.31), ("via1", 0.19)):
-    square(half, name, x + 2.0, PROW + 2.75, size)
-stub(half, x + 2.0, PROW + 2.75, VTP)
+    square(half, name, x + last[1], OUT, size)
+stub(half, x + last[1], OUT, VTP)
 
 # tuning nMOS under it, its source strip in line with the pMOS's first
 device(half, "tn", x, NROW)
-gate(half, x + 0.34, x + 1.14, NROW + 0.36, 1, centre=x + 0.74)
-stack(half, x + 0.74, VTN)
+left, right = gates("tn")[0]
+gate(half, x + left, x + right, NROW + channel("tn")[1], 1, pad=VTN)
+stack(half, x + centre("tn"), VTN)
 
 # gate node: rppd's lower head to the tuning nMOS source and on up to the pMOS sources
-box(half, "metal1", RESISTOR + 0.02, RESISTOR_BOTTOM - 0.43, x + 0.23, RESISTOR_BOTTOM - 0.13)
-box(half, "metal1", x + 0.07, RESISTOR_BOTTOM - 0.43, x + 0.23, PROW - 0.18)
+box(half, "metal1", RESISTOR + head.left, RESISTOR_BOTTOM + head.bottom, sources[0] + STRIP,
+    RESISTOR_BOTTOM + head.bottom + 0.3)
+strip(half, sources[0], RESISTOR_BOTTOM + head.bottom, PROW - 0.18)
 
 # out: the pMOS drains, a Metal2 spine from the nMOS drain up to the output track
-for strip in (0.66, 1.68):
-    contact(half, x + strip, 5.3)
-box(half, "metal2", x + 0.515, 5.17, x + 2.745, 5.43)
-contact(half, x + 1.33, NROW + 0.18)
-stub(half, x + 1.33, NROW + 0.18, OUT)
-spine = x + 1.33
+bar = PROW + height("tp") / 2
+bridge = sources[-1] + STRIP + METAL1_SPACE + 0.145
+for item in drains:
+    contact(half, item, bar)
+box(half, "metal2", drains[0] - 0.145, bar - 0.13, bridge + 0.145, bar + 0.13)
+spine = x + strips("tn")[-1]
+contact(half, spine, NROW + height("tn") / 2)
+stub(half, spine, NROW + height("tn") / 2, OUT)
 
 # reset pMOS beside the tuning pMOS, drain to the out bar, source to the well tap
 x = RESET
-device(half, "rp", x, 5.15)
-box(half, "metal1", TUNING + 2.455, 5.15, x + 0.23, 5.45)
-contact(half, TUNING + 2.6, 5.3)
-box(half, "metal1", x + 0.58, 5.45, x + 0.74, TAPROW + 0.1)
-columns = {"rsp": gate(half, x + 0.34, x + 0.47, 5.15, -1)[0]}
+low = bar - height("rp") / 2
+drain, source = (x + item for item in strips("rp"))
+device(half, "rp", x, low)
+box(half, "metal1", bridge - 0.145, low, drain + STRIP, low + height("rp"))
+contact(half, bridge, bar)
+strip(half, source, low + height("rp"), TAPROW + 0.1)
+left, right = gates("rp")[0]
+columns = {"rsp": gate(half, x + left, x + right, low + channel("rp")[0], -1)[0]}
 stub(half, columns["rsp"], RUN, VDD, via=False)
-# The kit's ntap draws nBuLay, and the DRC deck adds more under the wide
-# tuning well, so the tap sits 1.5 um above that and 1.5 um from the next
-# stage's tap, left over the reset pMOS.
-tap(half, "ntap1", x - 0.32, TAPROW)
-box(half, "metal1", x + 0.46, TAPROW + 0.03, x + 0.74, TAPROW + 0.35)
+# The reset column's tap sits left, over the reset pMOS, to keep its
+# nBuLay clear of the next stage's.
+tap(half, "ntap1", RESET_TAP, TAPROW)
+box(half, "metal1", source - 0.2, TAPROW + 0.03, source + STRIP, TAPROW + 0.35)
 stack(half, x - 0.07, VDD)
-box(half, "psd", TUNING - 0.18, PROW - 0.3, x + 0.99, PROW + 2.7)
-box(half, "nwell", TUNING - 0.31, PROW - 0.31, x + 1.12, PROW + 2.71)
-box(half, "nwell", x - 0.56, PROW + 2.71, x + 0.92, TAPROW)
+well = extent("tp", "nwell")
+box(half, "psd", TUNING + extent("tp", "psd").left, PROW + extent("tp", "psd").bottom,
+    x + extent("rp", "psd").right, PROW + extent("tp", "psd").top)
+box(half, "nwell", TUNING + well.left, PROW + well.bottom, x + extent("rp", "nwell").right, PROW + well.top)
+box(half, "nwell", RESET_TAP + NBL.left, PROW + well.top, RESET_TAP + NBL.right, TAPROW)
 
 # reset nMOS, drain joined to the tuning nMOS drain, source to vss
 x = RESET + 0.6
+drain, source = (x + item for item in strips("rn"))
 device(half, "rn", x, NROW)
-box(half, "metal1", TUNING + 1.25, NROW, x + 0.23, NROW + 0.3)
-columns["rsn"] = gate(half, x + 0.34, x + 0.47, NROW + 0.3, 1)[0]
+box(half, "metal1", spine - STRIP, NROW, drain + STRIP, NROW + height("rn"))
+left, right = gates("rn")[0]
+columns["rsn"] = gate(half, x + left, x + right, NROW + channel("rn")[1], 1)[0]
 stub(half, columns["rsn"], VSS, RUNB, via=False)
-box(half, "metal1", x + 0.62, NROW, x + 1.145, NROW + 0.3)
+box(half, "metal1", source - 0.04, NROW, x + 1.145, NROW + height("rn"))
 stack(half, x + 1.0, VSS)
 
 # substrate tap on the centre line, shared with the mirrored half
-tap(half, "ptap1", 6.45, 0.2)
-box(half, "metal1", 6.62, 0, 6.78, 0.45)
-contact(half, 6.7, 0)
-landing(half, "metal2", 6.7, 0, across=True)
-square(half, "via2", 6.7, 0, 0.19)
+x = TUNING + 1.75
+tap(half, "ptap1", x, 0.2)
+box(half, "metal1", x + 0.17, 0, x + 0.33, 0.45)
+contact(half, x + 0.25, 0)
+landing(half, "metal2", x + 0.25, 0, across=True)
+square(half, "via2", x + 0.25, 0, 0.19)
 
 # tracks
 track(half, IN, INPUT_RISER - 0.15, input_end)
@@ -261,30 +380,35 @@ for y in FULL_PITCH:
 # Each stage's cell holds the latch of its inputs, which is the latch of the
 # stage before; the first stage's holds the last stage's, across the crossover.
 latch = layout.create_cell("ikaringmod_ring_latch")
-device(latch, "latch", 0, 0.15)
-box(latch, "metal1", 0.07, 0, 0.23, 0.51)
-contact(latch, 0.15, 0)
-landing(latch, "metal2", 0.15, 0)
-square(latch, "via2", 0.15, 0, 0.19)
-contact(latch, 1.53, 0.33)
-stub(latch, 1.53, 0.33, IN)
-centre, pad = gate(latch, 0.34, 1.34, 0.15, -1, centre=0.84)
-stub(latch, centre, pad, -IN)
+source, drain = strips("latch")
+left, right = gates("latch")[0]
+latch_gate = centre("latch")
+device(latch, "latch", 0, LATCH_ROW)
+strip(latch, source, 0, LATCH_ROW + height("latch"))
+contact(latch, source, 0)
+landing(latch, "metal2", source, 0)
+square(latch, "via2", source, 0, 0.19)
+contact(latch, drain, LATCH_ROW + height("latch") / 2)
+stub(latch, drain, LATCH_ROW + height("latch") / 2, IN)
+pad = gate(latch, left, right, LATCH_ROW + channel("latch")[0], -1)[1]
+stub(latch, latch_gate, pad, -IN)
+# The turned copy sits as close as the two poly gates, and its gate pad
+# beside the first one's drain contact, allow.
+LATCH_PAIR = max(2 * right + POLY_SPACE, drain + latch_gate + 0.145 + 0.155 + METAL1_SPACE)
 
 # one stage: two mirrored halves and the latch pair on the centre line
 stage = layout.create_cell("ikaringmod_ring_stage")
-stage.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans.R0))
-stage.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans.M0))
-stage.insert(pya.DCellInstArray(latch.cell_index(), pya.DTrans(pya.DVector(LATCH, 0))))
-stage.insert(pya.DCellInstArray(latch.cell_index(), pya.DTrans(pya.DTrans.R180, pya.DVector(LATCH + 2.86, 0))))
+place(stage, half, 0, 0)
+place(stage, half, 0, 0, pya.DTrans.M0)
+place(stage, latch, LATCH, 0)
+place(stage, latch, LATCH + LATCH_PAIR, 0, pya.DTrans.R180)
 track(stage, 0, 0, PITCH)
 
 # the ring: stage k at position 3 - k, all in one orientation
 ring = layout.create_cell("ikaringmod_ring")
 STAGES = 4
 for index in range(STAGES):
-    position = STAGES - 1 - index
-    ring.insert(pya.DCellInstArray(stage.cell_index(), pya.DTrans(pya.DVector(position * PITCH, 0))))
+    place(ring, stage, (STAGES - 1 - index) * PITCH, 0)
 
 # reset pairs: stage 2 starts low on side a, the others high
 for index in range(STAGES):
@@ -298,14 +422,14 @@ for index in range(STAGES):
             square(ring, "via2", offset + columns[name], y, 0.19)
 
 
-def hop(leave, arrive, height, start, end):
-    """Output riser at start, a Metal5 run at height, input riser at end; sides are +1 (a) or -1 (b)."""
+def hop(leave, arrive, level, start, end):
+    """Output riser at start, a Metal5 run at level, input riser at end; sides are +1 (a) or -1 (b)."""
     square(ring, "via3", start, leave * OUT, 0.19)
-    riser(ring, start, leave * OUT, leave * height)
-    square(ring, "via4", start, leave * height, 0.19)
-    track(ring, leave * height, min(start, end) - 0.15, max(start, end) + 0.15, "metal5")
-    square(ring, "via4", end, arrive * height, 0.19)
-    riser(ring, end, arrive * height, arrive * IN)
+    riser(ring, start, leave * OUT, leave * level)
+    square(ring, "via4", start, leave * level, 0.19)
+    track(ring, leave * level, min(start, end) - 0.15, max(start, end) + 0.15, "metal5")
+    square(ring, "via4", end, arrive * level, 0.19)
+    riser(ring, end, arrive * level, arrive * IN)
     square(ring, "via3", end, arrive * IN, 0.19)
 
 
@@ -344,30 +468,32 @@ JOINS = {"vss": VSS, "vtn": VTN, "run": RUN, "runb": RUNB, "vdd": VDD, "vtp": VT
 for index, (name, y) in enumerate(JOINS.items()):
     x = INPUT_RISER - 0.7 - 0.6 * index
     riser(ring, x, -y, y)
-    for height in (y, -y) + ((0,) if name == "vss" else ()):
-        square(ring, "via3", x, height, 0.19)
+    for level in (y, -y) + ((0,) if name == "vss" else ()):
+        square(ring, "via3", x, level, 0.19)
 
-# run buffer: inverter from run to runb, upper half
+# run buffer: inverter from run to runb, upper half, its gate pad beside the gate at run
 x = INPUT_RISER - 5.8
-device(ring, "bn", x, NROW)
+bottom = min(NROW, RUN - REACH - channel("bn")[1])
+source, drain = (x + item for item in strips("bn"))
+device(ring, "bn", x, bottom)
 device(ring, "bp", x, PROW)
-box(ring, "poly", x + 0.34, NROW + 1.0, x + 0.47, PROW)
-square(ring, "poly", x + 0.2, RUN, 0.3)
-box(ring, "poly", x + 0.2, RUN - 0.15, x + 0.47, RUN + 0.15)
-square(ring, "cont", x + 0.2, RUN, 0.16)
-square(ring, "metal1", x + 0.2, RUN, 0.31)
-square(ring, "via1", x + 0.2, RUN, 0.19)
-landing(ring, "metal2", x + 0.2, RUN, across=True)
-square(ring, "via2", x + 0.2, RUN, 0.19)
-box(ring, "metal1", x + 0.58, NROW, x + 0.74, PROW + 2.0)
-stack(ring, x + 0.66, RUNB, across=True)
-stack(ring, x + 0.15, VSS)
-tap(ring, "ptap1", x - 1.0, NROW)
-box(ring, "metal1", x - 0.83, NROW + 0.15, x + 0.15, NROW + 0.35)
-box(ring, "metal1", x + 0.07, PROW + 2.0, x + 0.23, TAPROW + 0.1)
+box(ring, "poly", x + gates("bn")[0][0], bottom + channel("bn")[1], x + gates("bn")[0][1], PROW)
+square(ring, "poly", source + 0.05, RUN, 0.3)
+box(ring, "poly", source + 0.05, RUN - 0.15, x + gates("bn")[0][1], RUN + 0.15)
+square(ring, "cont", source + 0.05, RUN, 0.16)
+square(ring, "metal1", source + 0.05, RUN, 0.31)
+square(ring, "via1", source + 0.05, RUN, 0.19)
+landing(ring, "metal2", source + 0.05, RUN, across=True)
+square(ring, "via2", source + 0.05, RUN, 0.19)
+strip(ring, drain, bottom, PROW + height("bp"))
+stack(ring, drain, RUNB, across=True)
+stack(ring, source, VSS)
+tap(ring, "ptap1", x - 1.0, bottom)
+box(ring, "metal1", x - 0.83, bottom + 0.15, source, bottom + 0.35)
+strip(ring, source, PROW + height("bp"), TAPROW + 0.1)
 tap(ring, "ntap1", x - 0.3, TAPROW)
 stack(ring, x + 0.2, VDD)
-box(ring, "nwell", x - 0.54, PROW - 0.31, x + 1.12, TAPROW)
+box(ring, "nwell", x - 0.54, PROW + extent("bp", "nwell").bottom, x + extent("bp", "nwell").right, TAPROW)
 
 # ports, on Metal3 in the top cell
 PHASES = {0: (0, 1), 4: (0, -1), 5: (1, 1), 1: (1, -1), 2: (2, 1), 6: (2, -1), 7: (3, 1), 3: (3, -1)}

@@ -22,7 +22,7 @@ xnr n1 run vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.152p ps=2.28u pd=1
 * 2.2 kohm of degeneration takes most of the bow out of the pMOS share
 xrs x gate vss rppd w=0.8u l=7u
 * small nMOS: it carries the falling edge but bows the curve above threshold
-xtn out vtn gate vss sg13_lv_nmos w=0.24u l=0.8u as=0.082p ad=0.082p ps=1.16u pd=1.16u
+xtn out vtn gate vss sg13_lv_nmos w=0.24u l=0.8u as=0.107p ad=0.107p ps=1.34u pd=1.34u
 * pMOS dominant, minimum length for the most linear drive, four fingers
 xtp out vtp gate vdd sg13_lv_pmos w=6.4u l=0.13u as=1.7p ad=1.22p ps=5.32u pd=1.52u ng=4
 
@@ -40,8 +40,8 @@ xb vdd vss inb outb vtn vtp run runb rsnb rspb ikaringmod_ring_half
 * weak latch, pull-downs only
 * A pMOS half held the high side against the weak falling edge at the
 * bottom of the range and stalled the ring there, so it is left out.
-xla outa outb vss vss sg13_lv_nmos w=0.24u l=1u as=0.082p ad=0.082p ps=1.16u pd=1.16u
-xlb outb outa vss vss sg13_lv_nmos w=0.24u l=1u as=0.082p ad=0.082p ps=1.16u pd=1.16u
+xla outa outb vss vss sg13_lv_nmos w=0.24u l=1u as=0.107p ad=0.107p ps=1.34u pd=1.34u
+xlb outb outa vss vss sg13_lv_nmos w=0.24u l=1u as=0.107p ad=0.107p ps=1.34u pd=1.34u
 
 .ends
 

@@ -46,12 +46,13 @@ set wr_vecnames
 
 * Each input starts from its own operating point with the ring in reset.
 * Periods are counted from 25 ns after release, and there is time for four
-* periods at 90% of a line from 26 MHz at 0.5 V rising by 250 MHz/V. The
+* periods at 90% of a line from 20 MHz at 0.5 V rising by 180 MHz/V. The
 * slow corner set the line (signoff sim signoff/ikaringmod_ring.toml ring
-* --corner slow --at temp=0,105 on the extracted ring): 27.7 MHz at 0.5 V
-* and 0 C, and 70.4 MHz at 0.65 V and 105 C, where the line gives 63.5.
+* --corner slow --at temp=0,105 on the extracted ring at 1.6 times the
+* first cut's widths): 20.86 MHz at 0.5 V and 0 C, and 103.1 MHz at 0.9 V
+* and 105 C, where the line gives 92.
 let vins = vector(9) * 0.05 + 0.5
-let lowest = 0.9 * (26e6 + 250e6 * (vins - 0.5))
+let lowest = 0.9 * (20e6 + 180e6 * (vins - 0.5))
 let stops = 33n + 4 / lowest
 foreach point 0 1 2 3 4 5 6 7 8
   let vin_now = vins[$point]

@@ -1478,11 +1478,15 @@ The ring is drawn by ``layout/ikaringmod_ring.py``, a KLayout script that
 places the kit's SG13_dev PCells and draws every wire itself. ``make
 layout`` writes the GDS to build/layout/, and ``make layout-png`` the
 picture below. The device sizes are kept in one table at the top of the
-script, matching ``ip/ikaringmod_ring.sp``, so the drawn ring is the
-widened one, with every device of the charging and falling paths and the
-gate rppd 2.4 times the first cut's width. The four-finger tuning pMOS
-comes out of extraction as four devices, which LVS merges into the
-schematic's one.
+script, matching ``ip/ikaringmod_ring.sp``, so the drawn ring has every
+device of the charging and falling paths and the gate rppd 1.6 times the
+first cut's width. The script reads each device's outline, strips and
+gates back from its PCell and places the rows, columns, contacts and
+tracks from them, so a later change of size in the table moves them too.
+The four-finger tuning pMOS comes out of extraction as four devices, which
+LVS merges into the schematic's one. The same floorplan was drawn first for
+devices 2.4 times the first cut's widths, and that drawing (the 2.4
+drawing below) is kept short under The earlier drawings.
 
 .. image:: ikaringmod_ring.png
    :width: 800
@@ -1490,7 +1494,7 @@ schematic's one.
 Floorplan
 ~~~~~~~~~
 
-One stage cell is placed four times at a pitch of 9.7 um, all in one
+One stage cell is placed four times at a pitch of 9.3 um, all in one
 orientation, with stage k at position 3 - k from the left. Its two halves
 are one cell, placed as drawn and mirrored about the stage's centre line.
 Each half is folded into an nMOS row next to the centre line and a pMOS row
@@ -1515,6 +1519,12 @@ outside it, in four columns:
      - reset pMOS, well tap above
      - reset nMOS
 
+The columns follow each other at the 2.4 drawing's spacings, so the
+narrower rppd (0.8 um) brings the pitch down from 9.7 um. The pitch itself
+is set by the kit's ntap, which draws nBuLay. The reset column's tap must
+lie 1.5 um from the next stage's input-pair tap (NBL.b), and it sits left,
+over the reset pMOS, to keep the pitch short.
+
 One poly line drives both input gates and is contacted below the nMOS row,
 next to the input track. The x node runs up the input pair's drain strips
 to the rppd's upper head, and the gate node runs from its lower head along
@@ -1537,38 +1547,48 @@ drains to the output track. The Metal3 tracks of the upper half are:
      - 2.32, 3.16, 3.74
      - full pitch
    * - stage output
-     - 6.85
+     - 6.05
      - from the output spine to the output riser
    * - vtp, vdd
-     - 7.45, 8.1
+     - 6.65, 7.30
      - full pitch
+
+The rows are as tall as their devices (0.8 um of nMOS, 1.6 um of pMOS), and
+the output track sits on the tuning pMOS's gate contact just above them.
+The height of a half is set by the rppd, whose 7 um body and heads reach
+8.13 um from the centre line with its lower head as close to the mirrored
+half's as poly spacing allows. The rows and tracks below it would fit in
+0.8 um less, so the full-pitch tracks are spread into that room, at the 2.4
+drawing's distances from each other, to keep their coupling down (see
+Failures met). The well taps end 0.09 um below the rppd's top.
 
 The full-pitch tracks abut from stage to stage, so the tuning lines reach
 every stage alike. The two halves' copies of each are joined on Metal4 at
 the left end of the ring, beside the run buffer. The latch pair sits on the
 centre line under the input tracks, its two devices turned half a turn
-from each other, and connects to the stage's inputs. Each stage cell
-therefore holds the latch of the stage before it, and the first stage's
-holds the last stage's, which LVS sees as the same circuit. A substrate
-tap on the centre line, between the tuning and reset columns, serves both
-halves. Each reset gate ends on a Metal2 stub across two tracks, and the
-top cell picks one with a Via2, so stage 2 starts low on side a with the
-same stage cell.
+from each other and 2.94 um apart, and connects to the stage's inputs.
+Each stage cell therefore holds the latch of the stage before it, and the
+first stage's holds the last stage's, which LVS sees as the same circuit. A
+substrate tap on the centre line, between the tuning and reset columns,
+serves both halves. Each reset gate ends on a Metal2 stub across two
+tracks, and the top cell picks one with a Via2, so stage 2 starts low on
+side a with the same stage cell.
 
-Every hop leaves its stage's output track on a Metal4 riser 9.5 um from the
+Every hop leaves its stage's output track on a Metal4 riser 9.1 um from the
 stage's left edge, runs on Metal5 and comes down to the next stage's input
 track a pitch and 1.2 um further left. With stage k at position 3 - k, the
 three hops between neighbours run back over two pitches and the 1.2 um
-stagger (20.6 um of Metal5), and the crossover from position 0 to
-position 3 runs forward over two pitches less the stagger (18.2 um). Every
-Metal5 run lies between the input and output tracks, so its two risers add
-up to the same 5.85 um wherever it runs. The crossover leaves each half of
-the last stage on its own side, crosses the centre line on a Metal4 jog
-and arrives on the other side. The jogs add 3.1 um of Metal4 to each
-crossover phase, against the 2.4 um of Metal5 that its shorter run saves.
-They carry opposite phases, so they are 2 um apart (12 and 14 um from the
-left edge of position 0). The Metal5 heights are ordered so that each hop
-runs beside the others for about the same length:
+stagger (19.8 um of Metal5), and the crossover from position 0 to position
+3 runs forward over two pitches less the stagger (17.4 um). Every Metal5
+run lies between the input and output tracks, so its two risers add up to
+the same 5.05 um wherever it runs. The crossover leaves each half of the
+last stage on its own side, crosses the centre line on a Metal4 jog and
+arrives on the other side. The jogs add 3.0 um of Metal4 to each crossover
+phase, against the 2.4 um of Metal5 that its shorter run saves. They carry
+opposite phases, so they are 2 um apart (11.6 and 13.6 um from the left
+edge of position 0). The five Metal5 heights divide the room between the
+input and output tracks evenly, in an order that lets each hop run beside
+the others for about the same length:
 
 .. list-table::
    :header-rows: 1
@@ -1576,25 +1596,25 @@ runs beside the others for about the same length:
    * - Height (um)
      - Side a
      - Side b
-   * - 6.3
+   * - 5.54
      - stage 1 to 2 (phi5)
      - phi1
-   * - 5.1
+   * - 4.54
      - stage 0 to 1 (phi0)
      - phi4
-   * - 3.9
+   * - 3.52
      - crossover, leaving (phi7)
      - crossover, leaving (phi3)
-   * - 2.7
+   * - 2.51
      - stage 2 to 3 (phi2)
      - phi6
-   * - 1.55
+   * - 1.50
      - crossover, arriving (phi3)
      - crossover, arriving (phi7)
 
 The run buffer sits left of the joins with its own taps. Every port is
 labelled on Metal3 (30/25) in the top cell, the phases on their output
-tracks. The cell is 48.40 by 17.68 um (855.7 um2).
+tracks. The cell is 46.80 by 16.26 um (761.0 um2).
 
 Wiring
 ~~~~~~
@@ -1609,30 +1629,34 @@ device junctions from the drawn areas):
    * - Net
      - Wiring (fF)
    * - phi0, phi4
-     - 7.40, 7.40
+     - 7.08, 7.09
    * - phi1, phi5
-     - 7.49, 7.49
+     - 7.15, 7.14
    * - phi2, phi6
-     - 7.64, 7.77
+     - 7.18, 7.36
    * - phi3, phi7 (the crossover)
-     - 7.74, 7.74
+     - 7.34, 7.32
    * - vtn, vtp
-     - 30.67, 29.56
+     - 29.81, 28.12
    * - run, runb
-     - 34.42, 28.79
+     - 33.60, 28.20
    * - vdd, vss
-     - 39.10, 71.73
+     - 36.02, 68.05
    * - x nodes, gate nodes
-     - 1.34 to 1.36, 2.61 to 2.65
+     - 1.18 to 1.19, 2.48 to 2.50
+   * - input pairs' inner nodes (n1, p1)
+     - 0.21, 0.39 to 0.40
    * - rppd bodies (floating in the netlist)
-     - 1.70 to 1.74
+     - 1.36 to 1.39
 
-The largest phase carries 1.049 times the smallest. About 2.4 fF of each
-phase goes to vss and 1.4 fF to its stage's gate node, and the rest to the
-tuning lines, the supplies and the neighbouring hops (0.5 to 0.7 fF
-between neighbouring Metal5 runs). phi3 and phi7 share 0.53 fF, mostly
-along their arriving runs and jogs. The tuning lines carry a third of the
-first drawing's, since the stage is 9.7 um wide instead of 31.6 um.
+The largest phase carries 1.038 times the smallest. About 2.3 fF of each
+phase goes to vss, 1.0 fF to its stage's gate node and 0.75 fF to vtp, and
+the rest to run, runb, vdd and the neighbouring hops (0.2 to 0.8 fF between
+neighbouring Metal5 runs). phi3 and phi7 share 0.51 fF. Every net listed
+carries less than on the 2.4 drawing, the phases 0.3 to 0.5 fF less.
+The tuning nMOS and the latch devices (0.24 um wide) get 0.3 um contact
+pads from the PCell, so each of their junctions is 0.107 um2 with 1.34 um
+of perimeter, and the schematic carries the same.
 
 Ring bench and sign-off
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -1645,9 +1669,10 @@ through the 1 kohm sources of the tune bench, with the 1 pF input bypass,
 and loads each phase with 17.7 fF, which is four comparator gates of
 2.92 fF each and the 6 fF route. Each of the nine inputs starts from its
 own operating point, and periods are counted from 25 ns after release. The
-window holds four periods at 90% of a line from 26 MHz at 0.5 V rising by
-250 MHz/V. The line lies at least 6% below the slow corner at both
-temperatures, so each input keeps three whole periods or more.
+window holds four periods at 90% of a line from 20 MHz at 0.5 V rising by
+180 MHz/V. The line lies at least 4% below the slow corner at both
+temperatures (20.86 MHz at 0.5 V and 0 C is the closest), so each input
+keeps four whole periods or more at every point.
 
 Besides the tuning curve the bench prints two figures of the phases.
 half_stage_spread_pct is the spread (largest less smallest, in % of their
@@ -1658,9 +1683,9 @@ the 16 comparator input crossings from the 22.5 degree grid over the nine
 inputs, found as the tune bench finds them. The project's row
 decision_phases holds it to 11.25 deg.
 
-DRC, LVS, extraction, the fault and decision_phases pass, and
-ring_fmax_block is missed at fast and 0 C (verdict SIGNOFF FAIL,
-extracted, 229 s of CPU and 119 s of wall time):
+Every check passes (verdict SIGNOFF PASS, extracted, 204 s of CPU and
+108 s of wall time). ring_fmax_block is 179.02 MHz at most, at fast and
+0 C:
 
 .. list-table::
    :header-rows: 1
@@ -1673,97 +1698,123 @@ extracted, 229 s of CPU and 119 s of wall time):
      - half_stage_spread_pct
      - decision_dev_deg
    * - tt 0 C
-     - 34.59
-     - 187.53
-     - 152.95
-     - 0.20
-     - 1.36
+     - 26.68
+     - 145.51
+     - 118.83
+     - 0.26
+     - 1.82
      - 5.46
    * - tt 105 C
-     - 42.84
-     - 169.14
-     - 126.30
-     - 1.00
-     - 1.01
-     - 3.50
+     - 33.34
+     - 132.82
+     - 99.48
+     - 0.96
+     - 1.51
+     - 3.53
    * - slow 0 C
-     - 27.70
-     - 143.36
-     - 115.66
-     - 0.85
-     - 1.08
-     - 5.30
+     - 20.86
+     - 109.71
+     - 88.85
+     - 0.82
+     - 1.51
+     - 5.33
    * - slow 105 C
-     - 34.26
-     - 133.05
-     - 98.80
-     - 0.56
-     - 0.87
-     - 3.36
+     - 26.17
+     - 103.08
+     - 76.90
+     - 0.55
+     - 1.16
+     - 3.39
    * - fast 0 C
-     - 43.56
-     - 228.09
-     - 184.53
-     - 0.98
-     - 1.27
-     - 5.24
+     - 34.57
+     - 179.02
+     - 144.45
+     - 1.04
+     - 1.67
+     - 5.19
    * - fast 105 C
-     - 52.48
-     - 200.72
-     - 148.25
-     - 1.21
-     - 1.07
-     - 3.35
+     - 41.70
+     - 159.55
+     - 117.85
+     - 1.13
+     - 1.53
+     - 3.36
 
-The half-stage delays lie within 1.4% of each other at every point. At
+The ring now lies between 20.86 and 179.02 MHz at every corner point. Its
+span is smaller than the 2.4 drawing's at every point. At slow it falls to
+88.85 MHz (0 C) and 76.90 MHz (105 C), and at tt and 105 C to 99.48 MHz,
+so this ring misses the 100 MHz span of the specification's tuning bounds
+at those three points. This configuration holds no span row, and the
+models configuration still simulates the ring's schematic.
+
+The half-stage delays lie within 1.9% of each other at every point. At
 vin = 0.5 V, phi0 and phi4, the phases with the least wiring, cross early
 at every point, which shortens the delay into them and lengthens the one
 out of them. The input crossings move furthest at vin = 0.5 V at every
-point and come within 0.1 to 0.6 deg at 0.9 V. That is mostly the ring's
+point and come within 0.1 to 0.7 deg at 0.9 V. That is mostly the ring's
 own waveform, since at low frequency the phases are nearly square and the
 summed pairs cross away from midway. On the schematic the same bench gives
-5.07 deg at tt and 0 C and half-stage delays within 0.08% (``signoff sim
+5.08 deg at tt and 0 C and half-stage delays within 0.01% (``signoff sim
 signoff/ikaringmod_ring.toml ring --corner tt --at temp=0 --schematic``,
-38.21 to 203.90 MHz), so at that point the drawn wiring adds about 0.4 deg
-and slows the ring by about 8%.
+31.01 to 167.75 MHz), so at that point the drawn wiring adds about 0.4 deg
+and slows the ring by 13 to 14%.
 
-The ring is faster than its sizing expected. The widths were scaled for
-14 fF of wiring on each phase, and this drawing carries 7.4 to 7.8 fF, so
-at fast and 0 C the ring reaches 228.09 MHz, over ring_fmax_block's
-225 MHz, and at fast and 105 C 200.72 MHz.
+The supply crossings were run once each, outside the configuration's
+rows, on the extracted ring. The ring stays inside 15.6 to 218.75 MHz at
+both:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - fmin (MHz)
+     - fmax (MHz)
+     - span (MHz)
+     - linearity (% of span)
+     - half_stage_spread_pct
+     - decision_dev_deg
+   * - slow, 0 C, vdd = 1.32 V
+     - 16.19
+     - 122.09
+     - 105.90
+     - 0.24
+     - 2.27
+     - 7.28
+   * - fast, 0 C, vdd = 1.08 V
+     - 40.22
+     - 173.33
+     - 133.11
+     - 0.69
+     - 1.46
+     - 3.95
+
+They come from ``signoff sim signoff/ikaringmod_ring.toml ring --corner
+slow --at temp=0 --at vdd=1.32 -j 1 --out runs/cross_ss`` and ``signoff sim
+signoff/ikaringmod_ring.toml ring --corner fast --at temp=0 --at vdd=1.08
+-j 1 --out runs/cross_ff``. At slow and 1.32 V the ring is slower at
+vin = 0.5 V than at 1.08 V, and 16.19 MHz is 3.8% above the 15.6 MHz
+early-read wrap. It is also below the window's line there, so that input
+keeps only three whole periods.
 
 Failures met
 ~~~~~~~~~~~~
 
-* DRC found NBL.b twice. The kit's ntap draws nBuLay, and the reset
-  column's tap was 0.68 um from the next stage's input-pair tap, where
-  1.5 um is needed. It now sits further left, over the reset pMOS. The
-  deck also makes nBuLay 1 um inside any well more than about 3 um across,
-  which put some under the tuning pMOS, 0.9 um from the same tap's. The
-  taps were raised to 7.6 um, and vdd and vtp changed places so that vdd
-  lies over them.
-* DRC found M1.a where the reset pMOS's source strip met the tap's Metal1
-  in a 0.02 um sliver. A Metal1 bridge now covers the joint.
-* LVS found vss shorted to phi2 and phi6 when the stagger was widened to
-  1.6 um, because the first stage's input riser landed on the vss join at
-  the left end. The joins are now placed from the input riser.
-* The first order of the Metal5 runs (the crossover nearest the centre
-  line, then the hops in signal order) gave 7.53 to 8.10 fF, a ratio of
-  1.076. The hop from stage 1 to 2 had a neighbour along its whole length
-  on both sides, and the crossover phases hardly any. The present order
-  gives 1.049. Staggers of 1.6 and 2.0 um gave 1.046 and 1.044 with 0.1 to
-  0.2 fF more on every phase, and other jog positions 1.062 to 1.069, so
-  1.2 um and the jogs at 12 and 14 um were kept.
-* ring_fmax_block is missed at fast and 0 C (228.09 MHz). The drawing is
-  not the place to mend it, since the widths are the schematic's. We
-  estimated the widening that would fit in a scratch copy of the project,
-  not committed. The ring bench ran on the schematic at fast and at slow,
-  0 C, with 7.6 fF more on each phase and the widths scaled, and the
-  results were corrected by the extracted ring's ratio to that schematic
-  at 2.4 times (1.085 at fast, 1.078 at slow). At 2.0 times the first
-  cut's widths the ring would reach about 208 MHz at fast, and at 1.85
-  times about 200 MHz, with about 23.5 MHz at slow. A smaller widening
-  also shrinks the span, which is 98.8 MHz at slow and 105 C already.
+* The tracks packed at the least Metal3 spacing (0.21 um apart) put
+  48.68 fF on vtn, 39.41 fF on vtp and 52.89 fF on run, against 30.67,
+  29.56 and 34.42 fF on the 2.4 drawing, mostly in coupling between
+  neighbouring full-pitch tracks. Since the rppd sets the height of a half,
+  the tracks were spread at the 2.4 drawing's distances, which costs no
+  area and also lightened the phases from 7.36 to 7.65 fF to 7.08 to
+  7.36 fF.
+* DRC found M1.b in the run buffer. Its nMOS had been placed to end just
+  under its gate pad on the run track, which raised it 0.2 um above the
+  nMOS row, and the Metal1 from its substrate tap left a 0.035 um notch
+  against the vss contact. The nMOS now stays on the nMOS row wherever its
+  gate pad clears it.
+* The old window (a line from 26 MHz at 0.5 V rising by 250 MHz/V) left
+  two whole periods at slow, 105 C and vin = 0.8 V, where the ring runs at
+  83.4 MHz, and the bench's post failed there. The line was lowered to the
+  present one from the slow corner's run.
 
 Layout fault
 ~~~~~~~~~~~~
@@ -1784,20 +1835,22 @@ CPU
    * - Run
      - CPU
    * - ``make layout`` (KLayout, PCells)
+     - 3 s
+   * - ``make layout-png``
      - 2 s
    * - DRC, kit deck
-     - 10 to 12 s
+     - 8 to 10 s alone
    * - LVS and extraction
      - 1 s each
-   * - ring bench, one corner and temperature
-     - 26 to 30 s (52 s with the old window)
+   * - ring bench, one corner and temperature (slow and the schematic at tt, alone)
+     - 25 to 35 s
    * - ``signoff run signoff/ikaringmod_ring.toml -j 2``, whole
-     - 229 s (119 s of wall time)
-   * - the sizing estimate, six schematic runs
-     - 139 s
+     - 204 s (108 s of wall time)
+   * - the two supply crossings
+     - 30 s each
 
-The earlier drawing
-~~~~~~~~~~~~~~~~~~~
+The earlier drawings
+~~~~~~~~~~~~~~~~~~~~
 
 The first drawing, with the first cut's sizes, placed the four stages in a
 row in signal order, each half one row of devices, at a pitch of 31.6 um
@@ -1809,7 +1862,14 @@ of span, about a quarter slower than its schematic. The tune bench on it
 at tt put the input crossings 11.4 deg (0 C) and 12.4 deg (105 C) off the
 grid. A candidate ring with a falling-edge path and no gate resistor,
 drawn by the same script, carried 10.8 fF on each phase and 22.6 fF on the
-crossover phases. Both are in the history of ``layout/ikaringmod_ring.py``.
+crossover phases.
+
+The present floorplan was first drawn for devices 2.4 times the first
+cut's widths (48.40 by 17.68 um, 7.40 to 7.77 fF on the phases, 30.67 fF
+on vtn and 29.56 fF on vtp). With that lighter wiring the ring reached
+228.09 MHz at fast and 0 C, over ring_fmax_block's 225 MHz, with
+27.70 MHz at slow and 0 C, so the widths were brought down to 1.6 times.
+All three drawings are in the history of ``layout/ikaringmod_ring.py``.
 
 Drawn wiring in the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

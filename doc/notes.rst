@@ -1547,14 +1547,16 @@ Drawn ring
 The ring is drawn by ``layout/ikaringmod_ring.py``, a KLayout script that
 places the kit's SG13_dev PCells and draws every wire itself. ``make
 layout`` writes the GDS to build/layout/, and ``make layout-png`` the
-picture in doc/ikaringmod_ring.png. The device sizes are kept in one table
-at the top of the script, matching ``ip/ikaringmod_ring.sp``. The drawn
-ring is the first cut's: gated inverter, gate rppd, tuning gate and reset
-pair in each half. The tuning pMOS is drawn as two fingers of 2 um, which
-LVS takes as the schematic's single 4 um device. The same script also drew
-a candidate ring (falling-edge path beside the gate, no gate resistor),
-whose figures are kept below; it is not the product ring, because with the
-present complement generator it runs far above 225 MHz.
+picture below. The device sizes are kept in one table at the top of the
+script, matching ``ip/ikaringmod_ring.sp``, so the drawn ring has every
+device of the charging and falling paths and the gate rppd 1.6 times the
+first cut's width. The script reads each device's outline, strips and
+gates back from its PCell and places the rows, columns, contacts and
+tracks from them, so a later change of size in the table moves them too.
+The four-finger tuning pMOS comes out of extraction as four devices, which
+LVS merges into the schematic's one. The same floorplan was drawn first for
+devices 2.4 times the first cut's widths, and that drawing (the 2.4
+drawing below) is kept short under The earlier drawings.
 
 .. image:: ikaringmod_ring.png
    :width: 800
@@ -1562,97 +1564,198 @@ present complement generator it runs far above 225 MHz.
 Floorplan
 ~~~~~~~~~
 
-One stage cell is placed four times side by side, all in one orientation,
-at a pitch of 31.6 um. Its two halves are one cell, placed as drawn and
-mirrored about the stage's centre line. Each half is one row of devices in
-signal order: the run and input pMOS with their well tap, the run and input
-nMOS with a substrate tap, the gate resistor lying along the row, the tuning and reset pMOS
-with a second well tap, and the tuning and reset nMOS with a second
-substrate tap. Metal3 tracks run along the row:
+One stage cell is placed four times at a pitch of 9.3 um, all in one
+orientation, with stage k at position 3 - k from the left. Its two halves
+are one cell, placed as drawn and mirrored about the stage's centre line.
+Each half is folded into an nMOS row next to the centre line and a pMOS row
+outside it, in four columns:
 
 .. list-table::
    :header-rows: 1
 
-   * - Side of the row
-     - Tracks, from the centre line out
-     - Reached by
-   * - towards the centre line
-     - stage input, run, runb, vss, vdd, vtn, vtp
-     - gates, on Metal2
-   * - away from it
-     - x node, output, vss, vdd
-     - sources, drains and taps, on Metal2
+   * - Column, from the left
+     - pMOS row
+     - nMOS row
+   * - input pair
+     - run and input pMOS, well tap above
+     - run and input nMOS
+   * - gate resistor
+     - the rppd, standing across both rows
+     -
+   * - tuning gate
+     - tuning pMOS, four fingers
+     - tuning nMOS, its source in line with the pMOS's first strip
+   * - reset pair
+     - reset pMOS, well tap above
+     - reset nMOS
 
-The supply, run and tuning tracks run the full pitch and abut between
-stages, so the tuning lines reach every stage alike. The two halves' copies
-of run, runb, vtn and vtp are joined where one gate's Metal2 runs on
-across the centre line to its mirror image, and the supplies where a tap's
-Metal2 drops through the inner vss or vdd track to its mirror image. A
-half's output drops on Metal2 at the stage's right edge onto the next
-stage's input track, so neighbouring stages connect by abutment. The phase
-tracks have 0.6 um gaps to their neighbours, the others 0.3 um.
+The columns follow each other at the 2.4 drawing's spacings, so the
+narrower rppd (0.8 um) brings the pitch down from 9.7 um. The pitch itself
+is set by the kit's ntap, which draws nBuLay. The reset column's tap must
+lie 1.5 um from the next stage's input-pair tap (NBL.b), and it sits left,
+over the reset pMOS, to keep the pitch short.
 
-The latch pair sits on the centre line at the left of each stage, its two
-devices turned half a turn from each other, and connects to the stage's
-input tracks. Each stage cell therefore holds the latch of the stage before
-it, and the first stage's holds the last stage's across the crossover,
-which LVS sees as the same circuit. The reset gates end on Metal2 under the
-run, runb, vss and vdd lines, and the top cell picks one with a Via2 for
-each gate, so stage 2 starts low on side a with the same stage cell.
+One poly line drives both input gates and is contacted below the nMOS row,
+next to the input track. The x node runs up the input pair's drain strips
+to the rppd's upper head, and the gate node runs from its lower head along
+Metal1 to the tuning sources. A Metal2 spine joins the tuning and reset
+drains to the output track. The Metal3 tracks of the upper half are:
 
-The crossover leaves each half of the last stage on its own side, returns
-along the outside of that half on Metal3 (9.7 um from the centre line), and
-comes down to the other side of the first stage on Metal4. The jogs at the
-two ends are mirrored, so both phases have the same length.
-The run buffer sits left of the first stage with its own taps. Every port
-is labelled on Metal3 (30/25) in the top cell. The cell is 137.4 by
-19.7 um (2706 um2).
+.. list-table::
+   :header-rows: 1
 
-Extraction and sign-off
-~~~~~~~~~~~~~~~~~~~~~~~
+   * - Track
+     - Height from the centre line (um)
+     - Length
+   * - vss
+     - 0 (shared by the halves) and 1.75
+     - full pitch
+   * - stage input
+     - 1.0
+     - from the input riser to the input gates
+   * - vtn, run, runb
+     - 2.32, 3.16, 3.74
+     - full pitch
+   * - stage output
+     - 6.05
+     - from the output spine to the output riser
+   * - vtp, vdd
+     - 6.65, 7.30
+     - full pitch
+
+The rows are as tall as their devices (0.8 um of nMOS, 1.6 um of pMOS), and
+the output track sits on the tuning pMOS's gate contact just above them.
+The height of a half is set by the rppd, whose 7 um body and heads reach
+8.13 um from the centre line with its lower head as close to the mirrored
+half's as poly spacing allows. The rows and tracks below it would fit in
+0.8 um less, so the full-pitch tracks are spread into that room, at the 2.4
+drawing's distances from each other, to keep their coupling down (see
+Failures met). The well taps end 0.09 um below the rppd's top.
+
+The full-pitch tracks abut from stage to stage, so the tuning lines reach
+every stage alike. The two halves' copies of each are joined on Metal4 at
+the left end of the ring, beside the run buffer. The latch pair sits on the
+centre line under the input tracks, its two devices turned half a turn
+from each other and 2.94 um apart, and connects to the stage's inputs.
+Each stage cell therefore holds the latch of the stage before it, and the
+first stage's holds the last stage's, which LVS sees as the same circuit. A
+substrate tap on the centre line, between the tuning and reset columns,
+serves both halves. Each reset gate ends on a Metal2 stub across two
+tracks, and the top cell picks one with a Via2, so stage 2 starts low on
+side a with the same stage cell.
+
+Every hop leaves its stage's output track on a Metal4 riser 9.1 um from the
+stage's left edge, runs on Metal5 and comes down to the next stage's input
+track a pitch and 1.2 um further left. With stage k at position 3 - k, the
+three hops between neighbours run back over two pitches and the 1.2 um
+stagger (19.8 um of Metal5), and the crossover from position 0 to position
+3 runs forward over two pitches less the stagger (17.4 um). Every Metal5
+run lies between the input and output tracks, so its two risers add up to
+the same 5.05 um wherever it runs. The crossover leaves each half of the
+last stage on its own side, crosses the centre line on a Metal4 jog and
+arrives on the other side. The jogs add 3.0 um of Metal4 to each crossover
+phase, against the 2.4 um of Metal5 that its shorter run saves. They carry
+opposite phases, so they are 2 um apart (11.6 and 13.6 um from the left
+edge of position 0). The five Metal5 heights divide the room between the
+input and output tracks evenly, in an order that lets each hop run beside
+the others for about the same length:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Height (um)
+     - Side a
+     - Side b
+   * - 5.54
+     - stage 1 to 2 (phi5)
+     - phi1
+   * - 4.54
+     - stage 0 to 1 (phi0)
+     - phi4
+   * - 3.52
+     - crossover, leaving (phi7)
+     - crossover, leaving (phi3)
+   * - 2.51
+     - stage 2 to 3 (phi2)
+     - phi6
+   * - 1.50
+     - crossover, arriving (phi3)
+     - crossover, arriving (phi7)
+
+The run buffer sits left of the joins with its own taps. Every port is
+labelled on Metal3 (30/25) in the top cell, the phases on their output
+tracks. The cell is 46.80 by 16.26 um (761.0 um2).
+
+Wiring
+~~~~~~
 
 ``signoff extract signoff/ikaringmod_ring.toml`` gives these wiring
-capacitances (C only, every coupling counted on both nets; device junctions
-come from the drawn areas):
+capacitances (C only, every coupling capacitor counted on both its nets,
+device junctions from the drawn areas):
 
 .. list-table::
    :header-rows: 1
 
    * - Net
      - Wiring (fF)
-   * - phi0, phi1, phi2, phi4, phi5, phi6
-     - 8.6
+   * - phi0, phi4
+     - 7.08, 7.09
+   * - phi1, phi5
+     - 7.15, 7.14
+   * - phi2, phi6
+     - 7.18, 7.36
    * - phi3, phi7 (the crossover)
-     - 24.0
+     - 7.34, 7.32
    * - vtn, vtp
-     - 89.7, 64.9
-   * - run
-     - 68.9
+     - 29.81, 28.12
+   * - run, runb
+     - 33.60, 28.20
+   * - vdd, vss
+     - 36.02, 68.05
+   * - x nodes, gate nodes
+     - 1.18 to 1.19, 2.48 to 2.50
+   * - input pairs' inner nodes (n1, p1)
+     - 0.21, 0.39 to 0.40
+   * - rppd bodies (floating in the netlist)
+     - 1.36 to 1.39
 
-The candidate ring's layout carried 10.8 fF on each phase and 22.6 fF on
-the crossover phases, since its falling-edge nMOS has the stage's input on
-its gate and its output on its drain, so both tracks reach it.
+The largest phase carries 1.038 times the smallest. About 2.3 fF of each
+phase goes to vss, 1.0 fF to its stage's gate node and 0.75 fF to vtp, and
+the rest to run, runb, vdd and the neighbouring hops (0.2 to 0.8 fF between
+neighbouring Metal5 runs). phi3 and phi7 share 0.51 fF. Every net listed
+carries less than on the 2.4 drawing, the phases 0.3 to 0.5 fF less.
+The tuning nMOS and the latch devices (0.24 um wide) get 0.3 um contact
+pads from the PCell, so each of their junctions is 0.107 um2 with 1.34 um
+of perimeter, and the schematic carries the same.
 
-The crossover phases carry nearly three times the others' wiring, so their
-stages are slower and the decision phases spread. The tuning lines carry
-more than the 20 fF each that the analog top estimates. With the candidate
-ring's layout as its load (45 fF on vtp), the complement generator's rows
-still held (``signoff sim signoff/ikaringmod.toml cg_loop --corner
-tt,slow,fast``: phase margin 66.4 to 75.7 deg, DC loop gain 37.46 to
-46.12 dB, 22 s of CPU for the twelve runs).
+Ring bench and sign-off
+~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff run signoff/ikaringmod_ring.toml -j 2`` runs the kit's DRC and
-LVS and the ring_fmax_block row. The row's bench, ``bench/ring.sp``, drives
-the extracted ring from the schematic bias and complement generator
+LVS with the port order checked, the crossover fault, and the bench's rows
+at three corners and two temperatures. The bench, ``bench/ring.sp``,
+drives the extracted ring from the schematic bias and complement generator
 through the 1 kohm sources of the tune bench, with the 1 pF input bypass,
-and loads each phase with 17.7 fF: four comparator gates of 2.92 fF each
-and the 6 fF route. The gate figure is the charge that one input of
-``ip/ikaringmod_sa.sp`` draws over a full swing, averaged over ten clock
-periods (``signoff sim signoff/ikaringmod.toml sa_load --corner
-tt,slow,fast``, 2.79, 2.92 and 3.02 fF at slow, tt and fast on the
-schematic). Each of the nine inputs starts from its own operating
-point. On the first cut's ring DRC and LVS pass and the row is met
-(``signoff run signoff/ikaringmod_ring.toml -j 2``, 210 s of CPU, extracted):
+and loads each phase with 17.7 fF, which is four comparator gates of
+2.92 fF each and the 6 fF route. Each of the nine inputs starts from its
+own operating point, and periods are counted from 25 ns after release. The
+window holds four periods at 90% of a line from 20 MHz at 0.5 V rising by
+180 MHz/V. The line lies at least 4% below the slow corner at both
+temperatures (20.86 MHz at 0.5 V and 0 C is the closest), so each input
+keeps four whole periods or more at every point.
+
+Besides the tuning curve the bench prints two figures of the phases.
+half_stage_spread_pct is the spread (largest less smallest, in % of their
+mean) of the eight half-stage delays at the worst input. Each delay runs
+from one phase's rising mid-supply crossing to the next phase's, averaged
+over the measured periods. decision_dev_deg is the largest distance of
+the 16 comparator input crossings from the 22.5 degree grid over the nine
+inputs, found as the tune bench finds them. The project's row
+decision_phases holds it to 11.25 deg.
+
+Every check passes (verdict SIGNOFF PASS, extracted, 204 s of CPU and
+108 s of wall time). ring_fmax_block is 179.02 MHz at most, at fast and
+0 C:
 
 .. list-table::
    :header-rows: 1
@@ -1662,219 +1765,136 @@ point. On the first cut's ring DRC and LVS pass and the row is met
      - fmax (MHz)
      - span (MHz)
      - linearity (% of span)
-   * - tt 0 C
-     - 17.08
-     - 93.69
-     - 76.61
-     - 0.50
-   * - tt 105 C
-     - 21.30
-     - 86.81
-     - 65.51
-     - 1.04
-   * - slow 0 C
-     - 12.90
-     - 68.97
-     - 56.08
-     - 0.49
-   * - slow 105 C
-     - 16.28
-     - 65.99
-     - 49.71
-     - 0.73
-   * - fast 0 C
-     - 22.81
-     - 117.24
-     - 94.43
-     - 1.28
-   * - fast 105 C
-     - 27.29
-     - 105.91
-     - 78.62
-     - 1.19
-
-The lowest frequency at slow and 0 C lies below the 15.6 MHz at which an
-early read wraps the phase, so the models configuration keeps simulating
-the ring's schematic (with the tuning lines' estimates) until the wiring
-is cut, and no tuning row runs on the extracted ring yet. On the candidate
-ring DRC and LVS passed too, and the row was missed at tt and fast
-(extracted, with the present complement generator):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - fmin (MHz)
-     - fmax (MHz)
-     - span (MHz)
-     - linearity (% of span)
-   * - tt 0 C
-     - 85.85
-     - 241.66
-     - 155.81
-     - 3.80
-   * - tt 105 C
-     - 85.16
-     - 220.84
-     - 135.68
-     - 3.07
-   * - slow 0 C
-     - 60.27
-     - 166.62
-     - 106.35
-     - 5.90
-   * - slow 105 C
-     - 61.01
-     - 158.61
-     - 97.61
-     - 4.68
-   * - fast 0 C
-     - 120.24
-     - 326.85
-     - 206.61
-     - 2.90
-   * - fast 105 C
-     - 116.94
-     - 291.40
-     - 174.46
-     - 2.33
-
-The comparators are capacitors here, so these linearity figures carry no
-kickback and are not the tuning_linearity row's. The ring is far above
-225 MHz on the schematic too (162 to 426 MHz at fast and 0 C, ``signoff sim
-signoff/ikaringmod_ring.toml ring --corner fast --at temp=0
---schematic``), so the row waits for the tuning law that goes with this
-ring, not for the layout.
-
-The extracted ring against the schematic
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-On the ring bench at tt and 27 C (``signoff sim
-signoff/ikaringmod_ring.toml ring --corner tt --at temp=27``, with and
-without ``--schematic``):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Ring
-     - fmin (MHz)
-     - fmax (MHz)
-     - span (MHz)
-     - linearity (% of span)
-   * - schematic
-     - 116.37
-     - 310.56
-     - 194.19
-     - 3.93
-   * - extracted
-     - 85.60
-     - 235.83
-     - 150.23
-     - 3.61
-
-The drawn ring runs about a quarter slower than its schematic. The same was
-measured on the first cut's ring, where adding the extracted wiring to the
-schematic as capacitors told the parts apart (ring bench, tt, 27 C): the
-schematic ran at 122.15 MHz, with 8.6 fF on every phase at 95.72 MHz, and
-with 15.4 fF more on phi3 and phi7 at 87.46 MHz, against 91.89 MHz
-extracted. A phase node of the schematic holds only about 30 fF, so the
-phase wiring costs about 22% and the long crossover another 9%. The ring
-must be sized with this wiring, or drawn tighter: most of a phase's wiring
-is the input and output tracks and the Metal2 drops that cross the six
-inner tracks.
-
-Tune bench at tt on the extracted ring
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-With the ring's layout key in ``signoff/ikaringmod.toml`` and the ring's
-inner wire estimates gone from the analog top, every bench that includes
-the ring simulates it extracted. ``signoff sim signoff/ikaringmod.toml
-tune --corner tt -j 1`` was run once on each drawn ring (folders
-runs/layout/tune_tt_first and runs/layout/tune_tt), against the schematic
-figures of the first cut's ring at tt and 0 C from main:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Ring
-     - fmin (MHz)
-     - fmax (MHz)
-     - span (MHz)
-     - linearity (% of span)
+     - half_stage_spread_pct
      - decision_dev_deg
-   * - first cut, schematic, 0 C (main)
-     - 24.2
-     - 127.5
-     - 103.3
-     - 0.23
-     -
-   * - first cut, extracted, 0 C
-     - 17.53
-     - 95.14
-     - 77.61
-     - 0.43
-     - 11.4
-   * - first cut, extracted, 105 C
-     - 21.72
-     - 88.02
-     - 66.30
-     - 0.97
-     - 12.4
-   * - chosen ring, extracted, 0 C
-     - 86.31
-     - 249.26
-     - 162.95
-     - 3.33
-     - 14.3
-   * - chosen ring, extracted, 105 C
-     - 85.81
-     - 227.42
-     - 141.61
-     - 2.89
-     - 18.5
+   * - tt 0 C
+     - 26.68
+     - 145.51
+     - 118.83
+     - 0.26
+     - 1.82
+     - 5.46
+   * - tt 105 C
+     - 33.34
+     - 132.82
+     - 99.48
+     - 0.96
+     - 1.51
+     - 3.53
+   * - slow 0 C
+     - 20.86
+     - 109.71
+     - 88.85
+     - 0.82
+     - 1.51
+     - 5.33
+   * - slow 105 C
+     - 26.17
+     - 103.08
+     - 76.90
+     - 0.55
+     - 1.16
+     - 3.39
+   * - fast 0 C
+     - 34.57
+     - 179.02
+     - 144.45
+     - 1.04
+     - 1.67
+     - 5.19
+   * - fast 105 C
+     - 41.70
+     - 159.55
+     - 117.85
+     - 1.13
+     - 1.53
+     - 3.36
 
-On the first cut's ring the layout alone takes a quarter of the span, which
-puts ring_span further out of reach. The chosen ring has the span, but with
-the present complement generator it misses ring_fmax and
-tuning_linearity at tt. The decision phases spread more on the extracted
-rings (no undecided samples), which the heavier crossover phases explain
-in part. Each tune run took about 9 CPU minutes (1093 and 1113 s for the
-two temperatures together).
+The ring now lies between 20.86 and 179.02 MHz at every corner point. Its
+span is smaller than the 2.4 drawing's at every point. At slow it falls to
+88.85 MHz (0 C) and 76.90 MHz (105 C), and at tt and 105 C to 99.48 MHz,
+so this ring misses the 100 MHz span of the specification's tuning bounds
+at those three points. This configuration holds no span row, and the
+models configuration still simulates the ring's schematic.
+
+The half-stage delays lie within 1.9% of each other at every point. At
+vin = 0.5 V, phi0 and phi4, the phases with the least wiring, cross early
+at every point, which shortens the delay into them and lengthens the one
+out of them. The input crossings move furthest at vin = 0.5 V at every
+point and come within 0.1 to 0.7 deg at 0.9 V. That is mostly the ring's
+own waveform, since at low frequency the phases are nearly square and the
+summed pairs cross away from midway. On the schematic the same bench gives
+5.08 deg at tt and 0 C and half-stage delays within 0.01% (``signoff sim
+signoff/ikaringmod_ring.toml ring --corner tt --at temp=0 --schematic``,
+31.01 to 167.75 MHz), so at that point the drawn wiring adds about 0.4 deg
+and slows the ring by 13 to 14%.
+
+The supply crossings were run once each, outside the configuration's
+rows, on the extracted ring. The ring stays inside 15.6 to 218.75 MHz at
+both:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - fmin (MHz)
+     - fmax (MHz)
+     - span (MHz)
+     - linearity (% of span)
+     - half_stage_spread_pct
+     - decision_dev_deg
+   * - slow, 0 C, vdd = 1.32 V
+     - 16.19
+     - 122.09
+     - 105.90
+     - 0.24
+     - 2.27
+     - 7.28
+   * - fast, 0 C, vdd = 1.08 V
+     - 40.22
+     - 173.33
+     - 133.11
+     - 0.69
+     - 1.46
+     - 3.95
+
+They come from ``signoff sim signoff/ikaringmod_ring.toml ring --corner
+slow --at temp=0 --at vdd=1.32 -j 1 --out runs/cross_ss`` and ``signoff sim
+signoff/ikaringmod_ring.toml ring --corner fast --at temp=0 --at vdd=1.08
+-j 1 --out runs/cross_ff``. At slow and 1.32 V the ring is slower at
+vin = 0.5 V than at 1.08 V, and 16.19 MHz is 3.8% above the 15.6 MHz
+early-read wrap. It is also below the window's line there, so that input
+keeps only three whole periods.
 
 Failures met
 ~~~~~~~~~~~~
 
-* LVS found vdd shorted to run. The reset gates' Metal2 ends carried a
-  Via2 onto the run line inside the half cell, and the top cell added its
-  own pick on top. The half cell now draws no via there.
-* DRC found NBL.a on the well taps, which were 1 by 0.5 um, and pSD.b in
-  the 0.24 um gaps between the pMOS PCells' own pSD. The taps are now
-  1 by 1 um and one pSD covers each group of pMOS.
-* The first crossover returned both phases on Metal4 0.5 um either side of
-  the centre line. They carry opposite phases and coupled 13.5 fF, so the
-  returns were moved outside the halves (0.8 fF left). Metal5 instead of
-  Metal3 for the returns saved only 1.3 fF and was not kept.
-* The first floorplan of the first cut's ring grouped all pMOS in one well
-  and put the latch over the gate resistor, with its wires across both
-  halves. Each phase carried 16.7 fF of wiring and the ring ran at
-  83.5 MHz against the schematic's 122.1 MHz (ring bench, tt, 27 C).
-  Ordering the half by signal, moving the latch onto the input tracks and
-  widening the gaps round the phase tracks brought the phase wiring to
-  8.6 fF and the ring to 91.9 MHz. That layout passed DRC, LVS and the row
-  (65.99 to 117.24 MHz over the corners) and is in the history of
-  ``layout/ikaringmod_ring.py``.
-* While the half was reordered the input nMOS lost its gate contact, which
-  LVS reported as a missing gate on every phase.
+* The tracks packed at the least Metal3 spacing (0.21 um apart) put
+  48.68 fF on vtn, 39.41 fF on vtp and 52.89 fF on run, against 30.67,
+  29.56 and 34.42 fF on the 2.4 drawing, mostly in coupling between
+  neighbouring full-pitch tracks. Since the rppd sets the height of a half,
+  the tracks were spread at the 2.4 drawing's distances, which costs no
+  area and also lightened the phases from 7.36 to 7.65 fF to 7.08 to
+  7.36 fF.
+* DRC found M1.b in the run buffer. Its nMOS had been placed to end just
+  under its gate pad on the run track, which raised it 0.2 um above the
+  nMOS row, and the Metal1 from its substrate tap left a 0.035 um notch
+  against the vss contact. The nMOS now stays on the nMOS row wherever its
+  gate pad clears it.
+* The old window (a line from 26 MHz at 0.5 V rising by 250 MHz/V) left
+  two whole periods at slow, 105 C and vin = 0.8 V, where the ring runs at
+  83.4 MHz, and the bench's post failed there. The line was lowered to the
+  present one from the slow corner's run.
 
 Layout fault
 ~~~~~~~~~~~~
 
-``tests/faults/ring_crossover_exchanged.patch`` lands both crossover
-returns on their own side, the slip of exchanging the two arriving wires,
-so the last stage feeds the first without the inversion. It is planted by
-``signoff run signoff/ikaringmod_ring.toml`` (entry crossover_exchanged,
-built with ``make layout``) and caught by LVS, which finds the first
-stage's inputs exchanged.
+``tests/faults/ring_crossover_exchanged.patch`` turns each crossover jog
+back to its own side, the slip of writing side for -side, so the last
+stage feeds the first without the inversion. It is planted by ``signoff run
+signoff/ikaringmod_ring.toml`` (entry crossover_exchanged, built with
+``make layout``) and caught by LVS, which finds the first stage's gate
+resistors wired differently.
 
 CPU
 ~~~
@@ -1885,28 +1905,53 @@ CPU
    * - Run
      - CPU
    * - ``make layout`` (KLayout, PCells)
+     - 3 s
+   * - ``make layout-png``
      - 2 s
    * - DRC, kit deck
-     - 8 to 10 s
+     - 8 to 10 s alone
    * - LVS and extraction
-     - 1 to 3 s each
-   * - ring bench, one corner and temperature
-     - 33 to 44 s
+     - 1 s each
+   * - ring bench, one corner and temperature (slow and the schematic at tt, alone)
+     - 25 to 35 s
    * - ``signoff run signoff/ikaringmod_ring.toml -j 2``, whole
-     - 246 s (129 s of wall time)
-   * - comparator load bench, three corners
-     - 23 s
+     - 204 s (108 s of wall time)
+   * - the two supply crossings
+     - 30 s each
+
+The earlier drawings
+~~~~~~~~~~~~~~~~~~~~
+
+The first drawing, with the first cut's sizes, placed the four stages in a
+row in signal order, each half one row of devices, at a pitch of 31.6 um
+(137.4 by 19.7 um). Its crossover returned along the whole row, so phi3
+and phi7 carried 24.0 fF of wiring against 8.6 fF on the other six, vtn
+89.7 fF, vtp 64.9 fF and run 68.9 fF. On the ring bench it ran from
+12.90 MHz (slow, 0 C) to 117.24 MHz (fast, 0 C), with 49.71 to 94.43 MHz
+of span, about a quarter slower than its schematic. The tune bench on it
+at tt put the input crossings 11.4 deg (0 C) and 12.4 deg (105 C) off the
+grid. A candidate ring with a falling-edge path and no gate resistor,
+drawn by the same script, carried 10.8 fF on each phase and 22.6 fF on the
+crossover phases.
+
+The present floorplan was first drawn for devices 2.4 times the first
+cut's widths (48.40 by 17.68 um, 7.40 to 7.77 fF on the phases, 30.67 fF
+on vtn and 29.56 fF on vtp). With that lighter wiring the ring reached
+228.09 MHz at fast and 0 C, over ring_fmax_block's 225 MHz, with
+27.70 MHz at slow and 0 C, so the widths were brought down to 1.6 times.
+All three drawings are in the history of ``layout/ikaringmod_ring.py``.
 
 Drawn wiring in the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 While the models configuration simulates the ring's schematic, the analog
-top carries the drawn ring's extracted wiring as its estimates: 8.6 fF on
-each phase, 24.0 fF on phi3 and phi7, 89.7 fF on vtn and 64.9 fF on vtp,
-on top of the 6 fF routes from the ring to the comparators. The tune
-bench's window is sized from a line below the extracted ring at every
-corner (12 MHz at 0.5 V, rising by 125 MHz/V), so each input keeps three
-whole periods at slow.
+top carries the first drawing's extracted wiring as its estimates: 8.6 fF
+on each phase, 24.0 fF on phi3 and phi7, 89.7 fF on vtn and 64.9 fF on vtp,
+on top of the 6 fF routes from the ring to the comparators. These are
+higher than the present drawing's. The tune bench's window is sized from a
+line below the first drawing's extracted ring at every corner (12 MHz at
+0.5 V, rising by 125 MHz/V), so each input keeps three whole periods at
+slow.
 
 The complement generator's loop with those tuning-line loads (``signoff
 sim signoff/ikaringmod.toml cg_loop --corner tt,slow,fast --at

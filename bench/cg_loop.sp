@@ -26,10 +26,11 @@ vsense driven feedback 0
 vrun run 0 0
 xring vdd 0 vin vtp run phi0 phi1 phi2 phi3 phi4 phi5 phi6 phi7 ikaringmod_ring
 
-* tuning line loads as placed in the analog top, with the drawn ring's wiring
+* tuning line loads as placed in the analog top; the ring's own wiring is
+* in its extracted netlist
 xcvin vin 0 cap_cmim w=25.8u l=25.8u
-crvin vin 0 89.7f
-crvtp vtp 0 64.9f
+cwvin vin 0 5f
+cwvtp vtp 0 5f
 
 .control
 set num_threads=1

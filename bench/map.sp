@@ -68,8 +68,8 @@ cw6 phi6 0 6f
 cw7 phi7 0 6f
 cwclk clk_sa 0 15f
 cwclkb clk_sa_b 0 15f
-cwvin vin 0 20f
-cwvtp vtp 0 20f
+cwvin vin 0 5f
+cwvtp vtp 0 5f
 
 .control
 set num_threads=1

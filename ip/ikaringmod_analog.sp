@@ -32,23 +32,10 @@ xsa6 vdd vss clk_sa clk_sa_b clk_en phi2 phi6 phi3 phi7 cmp6 ikaringmod_sa
 xsa7 vdd vss clk_sa clk_sa_b clk_en phi3 phi7 phi4 phi0 cmp7 ikaringmod_sa
 
 * estimated wire loads
-* The models configuration simulates the ring's schematic, so the ring's
-* own drawn wiring is added here as its estimate (signoff extract of the
-* drawn ring): 8.6 fF on each phase, 24.0 fF on the crossover phases phi3
-* and phi7, 89.7 fF on vtn and 64.9 fF on vtp.
-cr0 phi0 vss 8.6f
-cr1 phi1 vss 8.6f
-cr2 phi2 vss 8.6f
-cr3 phi3 vss 24f
-cr4 phi4 vss 8.6f
-cr5 phi5 vss 8.6f
-cr6 phi6 vss 8.6f
-cr7 phi7 vss 24f
-crvin vin vss 89.7f
-crvtp vtp vss 64.9f
-* The phase routes leave the ring: the comparator row lies along the drawn
-* ring (126 um of stages), and each phase runs from its stage's output
-* track to its three comparators, about 60 um at 0.1 fF/um.
+* The ring is drawn and simulated extracted, so only the routes outside it
+* are estimated here. The comparator row lies along the ring, and each phase
+* runs from its stage's output track to its three comparators, about 60 um
+* at 0.1 fF/um.
 cw0 phi0 vss 6f
 cw1 phi1 vss 6f
 cw2 phi2 vss 6f
@@ -60,5 +47,9 @@ cw7 phi7 vss 6f
 * comparator clocks along the row, about 150 um each
 cwclk clk_sa vss 15f
 cwclkb clk_sa_b vss 15f
+* tuning lines from the complement generator and the bypass to the ring's
+* ports, about 50 um each
+cwvin vin vss 5f
+cwvtp vtp vss 5f
 
 .ends

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Offset of each comparator, from the input at which its tracking loop settles."""
+"""Offset of each comparator, referred to its decision variable, from the input at which its tracking loop settles."""
 
 import sys
 from pathlib import Path
@@ -8,44 +8,81 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from ikaringmod import post, tuning, waves  # noqa: E402
+from ikaringmod import offset, post, tuning, waves  # noqa: E402
 
-COMPARATORS = 8
-# the loop's finest step starts here, and the offset is the mean input after it
-FINE = 195.1e-9
+EDGE_COMPARATORS = range(4)
+INTERPOLATING = range(4, 8)
+# the latch is read this long (s) before the comparator clock falls
+STROBE_BEFORE = 20e-12
 
 
 def fail(message):
     sys.exit(f"offset: {message}")
 
 
+def pins(k):
+    if k in EDGE_COMPARATORS:
+        return [(f"x{k}.sp", f"x{k}.sn")]
+    return [(f"x{k}.sp1", f"x{k}.sn1"), (f"x{k}.sp2", f"x{k}.sn2")]
+
+
 def main():
     folder, vdd = post.settings("offset")
-    names = ["clk_src", *[f"q{k}" for k in range(COMPARATORS)], *[f"d{k}" for k in range(COMPARATORS)]]
+    comparators = [*EDGE_COMPARATORS, *INTERPOLATING]
+    names = ["clk_src", "clk_sa", "loop_step", *[f"q{k}" for k in comparators]]
+    for k in comparators:
+        names += [pin for pair in pins(k) for pin in pair]
+        names += [f"x{k}.xsa.out_p", f"x{k}.xsa.out_n"]
     try:
         record = waves.read_wrdata(folder / "offset.txt", names=names)
         time = record["time"]
-        edges = tuning.crossings(time, record["clk_src"], 0.5 * vdd, rising=True)
-    except (waves.WaveError, tuning.TuningError) as error:
+        edges = offset.fine_edges(time, record["clk_src"], record["loop_step"], vdd)
+        strobes = tuning.crossings(time, record["clk_sa"], 0.5 * vdd, rising=False) - STROBE_BEFORE
+    except (waves.WaveError, tuning.TuningError, offset.OffsetError) as error:
         fail(str(error))
-    edges = edges[edges > FINE]
     if edges.size < 8:
-        fail(f"{edges.size} clock edges after the finest step starts, need 8")
+        fail(f"{edges.size} clock edges at the finest step, need 8")
+    if strobes.size == 0:
+        fail("the comparator clock never falls")
+    # loop_step is in mV a clock
+    step = float(record["loop_step"][-1]) * 1e-3
+    fine_strobes = strobes[strobes > edges[0]]
 
     offsets = []
-    for k in range(COMPARATORS):
-        inputs = np.interp(edges, time, record[f"d{k}"])
-        # decisions read just before the next sampling edge
-        decided = np.interp(edges[1:] - 0.2e-9, time, record[f"q{k}"]) > 0.5 * vdd
-        if decided.all() or not decided.any():
-            fail(f"comparator {k} decided one way throughout the fine steps, so its loop has not settled "
-                 f"(input {inputs[-1] * 1e3:.2f} mV)")
-        offsets.append(float(np.mean(inputs)))
-        print(f"comparator {k}: offset {offsets[-1] * 1e3:+.3f} mV, input {inputs.min() * 1e3:+.3f} to "
-              f"{inputs.max() * 1e3:+.3f} mV over the last {edges.size} clocks")
+    missed_total = 0
+    for k in comparators:
+        variable = sum(record[p] - record[n] for p, n in pins(k))
+        levels = [float(np.interp(edges[-1], time, 0.5 * (record[p] + record[n]))) for p, n in pins(k)]
+        try:
+            missed = offset.undecided(time, record[f"x{k}.xsa.out_p"], record[f"x{k}.xsa.out_n"], strobes, vdd)
+            missed_fine = offset.undecided(time, record[f"x{k}.xsa.out_p"], record[f"x{k}.xsa.out_n"],
+                                           fine_strobes, vdd)
+        except offset.OffsetError as error:
+            fail(f"comparator {k}: {error}")
+        if missed == strobes.size:
+            fail(f"comparator {k} never decided in {strobes.size} clocks, pairs at "
+                 f"{', '.join(f'{level:.3f}' for level in levels)} V")
+        try:
+            settled = offset.settle(time, variable, record[f"q{k}"], edges, vdd, step)
+        except offset.OffsetError as error:
+            fail(f"comparator {k} has not settled: {error}; undecided at {missed_fine} of "
+                 f"{fine_strobes.size} fine clocks")
+        offsets.append(settled.offset)
+        missed_total += missed
+
+        if k in INTERPOLATING:
+            what = (f"of the summed difference (inp1 - inn1) + (inp2 - inn2), pairs at {levels[0]:.3f} and "
+                    f"{levels[1]:.3f} V")
+        else:
+            what = f"of inp - inn at {levels[0]:.3f} V"
+        print(f"comparator {k}: offset {settled.offset * 1e3:+.3f} mV {what}, input {settled.low * 1e3:+.3f} "
+              f"to {settled.high * 1e3:+.3f} mV over the last {settled.clocks} clocks, undecided in {missed} "
+              f"of {strobes.size} clocks")
+
     offsets = np.array(offsets)
     print(f"offset_max_mv = {np.abs(offsets).max() * 1e3:.4g}")
     print(f"offset_rms_mv = {np.sqrt(np.mean(offsets ** 2)) * 1e3:.4g}")
+    print(f"undecided_clocks = {missed_total}")
     return 0
 
 

@@ -51,9 +51,9 @@ def main():
     offsets = []
     missed_total = 0
     for k in comparators:
-        variable = sum(record[p] - record[n] for p, n in pins(k))
         levels = [float(np.interp(edges[-1], time, 0.5 * (record[p] + record[n]))) for p, n in pins(k)]
         try:
+            variable = offset.decision_variable((record[p], record[n]) for p, n in pins(k))
             missed = offset.undecided(time, record[f"x{k}.xsa.out_p"], record[f"x{k}.xsa.out_n"], strobes, vdd)
             missed_fine = offset.undecided(time, record[f"x{k}.xsa.out_p"], record[f"x{k}.xsa.out_n"],
                                            fine_strobes, vdd)
@@ -79,9 +79,9 @@ def main():
               f"to {settled.high * 1e3:+.3f} mV over the last {settled.clocks} clocks, undecided in {missed} "
               f"of {strobes.size} clocks")
 
-    offsets = np.array(offsets)
-    print(f"offset_max_mv = {np.abs(offsets).max() * 1e3:.4g}")
-    print(f"offset_rms_mv = {np.sqrt(np.mean(offsets ** 2)) * 1e3:.4g}")
+    worst, rms = offset.worst_and_rms(offsets)
+    print(f"offset_max_mv = {worst * 1e3:.4g}")
+    print(f"offset_rms_mv = {rms * 1e3:.4g}")
     print(f"undecided_clocks = {missed_total}")
     return 0
 

@@ -69,6 +69,34 @@ def _crossings(time, wave, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def decision_variable(pairs):
+    """Summed difference (V) of a comparator's input pairs, each given as (positive pin, negative pin)."""
+    pairs = list(pairs)
+    if not pairs:
+        raise OffsetError("no input pairs")
+    total = None
+    for number, pair in enumerate(pairs, start=1):
+        try:
+            positive, negative = pair
+        except (TypeError, ValueError):
+            raise OffsetError(f"pair {number} is not a (positive, negative) pair") from None
+        positive = _series(f"pair {number} positive pin", positive)
+        negative = _series(f"pair {number} negative pin", negative)
+        if positive.size != negative.size:
+            raise OffsetError(f"pair {number}'s pins differ in length")
+        if total is not None and positive.size != total.size:
+            raise OffsetError(f"pair {number} has {positive.size} points, pair 1 has {total.size}")
+        difference = positive - negative
+        total = difference if total is None else total + difference
+    return total
+
+
+def worst_and_rms(offsets):
+    """Largest magnitude and rms of a set of offsets, in their own unit."""
+    offsets = _series("offsets", offsets)
+    return float(np.abs(offsets).max()), float(np.sqrt(np.mean(offsets ** 2)))
+
+
 def fine_edges(time, clock, step, vdd):
     """Rising clock edges (s) at which the loop's step has reached its final, smallest value.
 

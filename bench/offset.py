@@ -37,16 +37,16 @@ def main():
         record = waves.read_wrdata(folder / "offset.txt", names=names)
         time = record["time"]
         edges = offset.fine_edges(time, record["clk_src"], record["loop_step"], vdd)
+        clocks = tuning.crossings(time, record["clk_src"], 0.5 * vdd, rising=True)
         strobes = tuning.crossings(time, record["clk_sa"], 0.5 * vdd, rising=False) - STROBE_BEFORE
     except (waves.WaveError, tuning.TuningError, offset.OffsetError) as error:
         fail(str(error))
     if edges.size < 8:
         fail(f"{edges.size} clock edges at the finest step, need 8")
-    if strobes.size == 0:
-        fail("the comparator clock never falls")
+    if strobes.size == 0 or strobes[0] < clocks[0]:
+        fail("the comparator clock never falls, or falls before the first sampling edge")
     # loop_step is in mV a clock
     step = float(record["loop_step"][-1]) * 1e-3
-    fine_strobes = strobes[strobes > edges[0]]
 
     offsets = []
     missed_total = 0
@@ -55,20 +55,18 @@ def main():
         try:
             variable = offset.decision_variable((record[p], record[n]) for p, n in pins(k))
             missed = offset.undecided(time, record[f"x{k}.xsa.out_p"], record[f"x{k}.xsa.out_n"], strobes, vdd)
-            missed_fine = offset.undecided(time, record[f"x{k}.xsa.out_p"], record[f"x{k}.xsa.out_n"],
-                                           fine_strobes, vdd)
         except offset.OffsetError as error:
             fail(f"comparator {k}: {error}")
-        if missed == strobes.size:
+        if missed.size == strobes.size:
             fail(f"comparator {k} never decided in {strobes.size} clocks, pairs at "
                  f"{', '.join(f'{level:.3f}' for level in levels)} V")
         try:
             settled = offset.settle(time, variable, record[f"q{k}"], edges, vdd, step)
         except offset.OffsetError as error:
-            fail(f"comparator {k} has not settled: {error}; undecided at {missed_fine} of "
-                 f"{fine_strobes.size} fine clocks")
+            fail(f"comparator {k} has not settled: {error}; undecided at "
+                 f"{np.count_nonzero(missed > edges[0])} of {np.count_nonzero(strobes > edges[0])} fine clocks")
         offsets.append(settled.offset)
-        missed_total += missed
+        missed_total += missed.size
 
         if k in INTERPOLATING:
             what = (f"of the summed difference (inp1 - inn1) + (inp2 - inn2), pairs at {levels[0]:.3f} and "
@@ -76,8 +74,13 @@ def main():
         else:
             what = f"of inp - inn at {levels[0]:.3f} V"
         print(f"comparator {k}: offset {settled.offset * 1e3:+.3f} mV {what}, input {settled.low * 1e3:+.3f} "
-              f"to {settled.high * 1e3:+.3f} mV over the last {settled.clocks} clocks, undecided in {missed} "
-              f"of {strobes.size} clocks")
+              f"to {settled.high * 1e3:+.3f} mV over the last {settled.clocks} clocks")
+        if missed.size:
+            # the input at the sampling edge before each missed decision
+            sampled = np.array([clocks[clocks < strobe].max() for strobe in missed])
+            distance = np.abs(np.interp(sampled, time, variable) - settled.offset).max()
+            print(f"  undecided in {missed.size} of {strobes.size} clocks, at most {distance * 1e3:.3f} mV "
+                  f"from the offset")
 
     worst, rms = offset.worst_and_rms(offsets)
     print(f"offset_max_mv = {worst * 1e3:.4g}")

@@ -212,21 +212,21 @@ STROBES = 1 * NS + PERIOD * np.arange(6) + 1.7 * NS
 
 def test_undecided_counts_balanced_latches():
     out_p, out_n = latch(TIME, [1, 0, 1, 1, 0, 0], late=(2, 4))
-    assert undecided(TIME, out_p, out_n, STROBES, VDD) == 2
+    assert undecided(TIME, out_p, out_n, STROBES, VDD) == pytest.approx(STROBES[[2, 4]])
     out_p, out_n = latch(TIME, [1, 0, 1, 1, 0, 0])
-    assert undecided(TIME, out_p, out_n, STROBES, VDD) == 0
+    assert undecided(TIME, out_p, out_n, STROBES, VDD).size == 0
 
 
 def test_undecided_counts_both_outputs_high_or_low():
     out_p, out_n = latch(TIME, [1, 0, 1, 1, 0, 0])
     both = out_p + out_n
-    assert undecided(TIME, both, both, STROBES, VDD) == 6
-    assert undecided(TIME, np.zeros_like(TIME), np.zeros_like(TIME), STROBES, VDD) == 6
+    assert undecided(TIME, both, both, STROBES, VDD).size == 6
+    assert undecided(TIME, np.zeros_like(TIME), np.zeros_like(TIME), STROBES, VDD).size == 6
 
 
 def test_undecided_misses_nothing_read_too_late():
     out_p, out_n = latch(TIME, [1, 0, 1, 1, 0, 0])
-    assert undecided(TIME, out_p, out_n, STROBES + 0.2 * NS, VDD) == 6
+    assert undecided(TIME, out_p, out_n, STROBES + 0.2 * NS, VDD).size == 6
 
 
 def test_undecided_rejects_garbled_input():

@@ -145,7 +145,7 @@ def settle(time, variable, q, edges, vdd, step):
 
 
 def undecided(time, out_p, out_n, strobes, vdd):
-    """Number of strobes (s) at which a latch has not decided.
+    """The strobes (s) at which a latch has not decided.
 
     The latch has decided when one output lies above HIGH and the other
     below LOW of the supply.
@@ -162,4 +162,4 @@ def undecided(time, out_p, out_n, strobes, vdd):
     p = np.interp(strobes, time, out_p)
     n = np.interp(strobes, time, out_n)
     decided = ((p > HIGH * vdd) & (n < LOW * vdd)) | ((n > HIGH * vdd) & (p < LOW * vdd))
-    return int(np.count_nonzero(~decided))
+    return strobes[~decided]

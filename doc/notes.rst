@@ -2067,6 +2067,172 @@ crossings at each input spread to 7.7 degrees from the grid (4.8 without
 mismatch), because the ring's own stages no longer match, and no sample is
 undecided, so every row of the project's own holds in every sample.
 
+Offsets at the crossing common modes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The offsets above were taken at tt with each interpolating comparator's two
+pairs tied to one input at 0.6 V. In the ring the phases cross between 0.47
+and 0.76 V, an interpolating comparator sees its two pairs at different
+common modes, and it decides on the summed difference (inp1 - inn1) +
+(inp2 - inn2). At slow the nMOS pairs are nearly off at the low end and the
+small pMOS pairs decide there. So we ran the offset bench again at slow, at
+three common modes and with the pairs apart, and referred every offset to
+the difference on which the comparator decides.
+
+The bench takes the mean common mode as the parameter ``cm`` (0.6 V unless
+set) and the distance between an interpolating comparator's pairs as
+``apart``, the first pair's common mode minus the second's (0.15 V unless
+set). Each pair of an interpolating comparator takes half of the loop's
+input about its own common mode, so the loop settles on the summed
+difference. A stage-edge comparator takes the whole input about ``cm`` as
+before, and ``apart`` does not reach it. Referred to the sum an offset is
+about twice the figure with tied pairs, so the loop now starts with 8 mV
+steps for 28 clocks (224 mV either way) and then halves the step every
+eight clocks down to 0.125 mV. The offset is the mean of the decision
+variable over the last twelve clocks.
+
+The post script fails, naming the comparator, when a loop decides one way
+over those twelve clocks or its input swings over more than four of the
+0.125 mV steps, and when a latch never decides. A latch has decided when
+one of its outputs is above 90% and the other below 10% of the supply
+20 ps before the comparator clock falls, which is about when the logic
+captures. Each missed decision is printed with its input's distance from
+the offset.
+
+The five seeded samples come from ``signoff sim signoff/ikaringmod.toml
+offset --corner slow --samples 5 --at cm=0.45,0.6,0.8 --at
+apart=-0.15,0.15 -j 2 --out runs/offset_slow`` (schematic, ss at 1.08 V and
+0 C, 30 runs, 82.5 CPU minutes and 41 minutes on two cores), and the
+nominal case from the same command without ``--samples`` (6 runs,
+14.5 CPU minutes). signoff samples mismatch at slow from the kit's ss
+mismatch libraries, and a sample's seed is its number at every point, so
+each sample is the same draw at every common mode. The seeds are those of
+the samples at tt above, and the stage-edge offsets at 0.6 V follow them
+closely (sample 1 gives +23.2, -7.0, -32.7 and +8.0 mV at slow against
++26.0, -5.6, -34.5 and +8.3 mV at tt). Without mismatch every comparator
+settles within 0.025 mV of zero at all six points.
+
+Offsets in mV of each comparator's decision variable are given below.
+Columns 0 to 3 are the stage-edge comparators (inp - inn) from the runs at
+apart = +0.15 V, and their runs at -0.15 V agree within 0.12 mV. The other
+columns are the interpolating comparators' summed differences at each
+apart.
+
+.. csv-table::
+   :header: "Sample", "cm (V)", "0", "1", "2", "3", "4 at +0.15", "5 at +0.15", "6 at +0.15", "7 at +0.15",
+            "4 at -0.15", "5 at -0.15", "6 at -0.15", "7 at -0.15"
+
+   1, 0.45, -18.7, -0.5, +1.1, -8.7, -23.9, -36.9, -6.5, -45.9, +9.4, -18.8, +56.3, -68.8
+   1, 0.60, +23.2, -7.0, -32.7, +8.0, -27.6, -16.6, +35.5, -3.7, -20.7, +18.4, +20.9, +24.5
+   1, 0.80, +30.3, -4.9, -33.1, +10.9, -32.7, -3.9, +36.8, +3.0, -27.4, +10.0, +26.9, +23.7
+   2, 0.45, +4.0, -0.3, +10.3, +1.4, +67.6, +22.9, +22.3, -39.0, -24.4, +12.8, +7.5, -14.8
+   2, 0.60, -3.2, -17.5, -12.4, -14.8, +28.3, -16.9, +29.2, -62.7, +3.1, -50.8, +40.9, -37.7
+   2, 0.80, -5.9, -28.0, -13.7, -18.8, +13.1, -25.2, +29.9, -65.5, -4.1, -48.3, +34.7, -48.9
+   3, 0.45, -22.0, -7.6, +0.1, +36.2, -13.9, +26.1, +14.8, +15.4, +4.2, +49.3, -1.9, +13.9
+   3, 0.60, +12.9, +6.3, -12.4, -13.6, -17.2, -14.3, -5.0, -18.1, +34.9, +18.5, +43.2, -23.4
+   3, 0.80, +16.4, +13.6, -9.9, -11.0, -15.7, -7.8, -7.0, -19.5, +19.2, +14.7, +23.5, -20.2
+   4, 0.45, -20.1, -1.6, +6.7, +15.5, -9.8, +19.7, -2.3, -52.3, -13.6, +41.9, +8.4, -46.1
+   4, 0.60, +21.2, +20.2, +15.0, +13.1, -69.8, -25.0, -18.9, +12.2, -65.0, +46.2, +3.2, +2.7
+   4, 0.80, +22.5, +23.7, +10.7, +17.2, -44.2, -23.9, -14.0, -2.4, -42.6, +20.7, -3.5, -6.0
+   5, 0.45, +0.1, -3.7, -23.9, +14.2, +26.3, -17.9, -37.2, +12.5, +25.3, -24.5, -40.1, +41.6
+   5, 0.60, +20.5, +2.1, -32.6, -11.5, +26.9, -16.5, +42.1, -23.6, -3.4, -22.2, +7.3, -11.1
+   5, 0.80, +19.4, +1.6, -26.6, -6.6, +15.5, -22.1, +42.4, -6.9, -3.2, -27.6, +19.7, -2.6
+
+An offset moves a decision by its offset divided by the slope of the same
+difference where it crosses zero in the ring, phase error (deg) = offset
+(mV) / crossing_slope_mv_deg (mV/deg). A positive entry makes the
+comparator decide later where its difference rises through zero and
+earlier where it falls. The tune bench prints the gentlest slope over all
+comparators and inputs as crossing_slope_mv_deg, and the CI run of commit
+17b870d (tune bench at slow and 0 C, schematic) gave 23.9 mV per degree.
+The table below divides by that figure. The ring is being resized and the
+slope will change with it, so the table must be redone with the new
+crossing_slope_mv_deg at slow. Phase errors in degrees at 23.9 mV/deg:
+
+.. csv-table::
+   :header: "Sample", "cm (V)", "0", "1", "2", "3", "4 at +0.15", "5 at +0.15", "6 at +0.15", "7 at +0.15",
+            "4 at -0.15", "5 at -0.15", "6 at -0.15", "7 at -0.15"
+
+   1, 0.45, -0.78, -0.02, +0.05, -0.36, -1.00, -1.54, -0.27, -1.92, +0.39, -0.78, +2.36, -2.88
+   1, 0.60, +0.97, -0.29, -1.37, +0.33, -1.16, -0.69, +1.48, -0.16, -0.86, +0.77, +0.87, +1.03
+   1, 0.80, +1.27, -0.21, -1.39, +0.46, -1.37, -0.16, +1.54, +0.13, -1.15, +0.42, +1.13, +0.99
+   2, 0.45, +0.17, -0.01, +0.43, +0.06, +2.83, +0.96, +0.93, -1.63, -1.02, +0.53, +0.32, -0.62
+   2, 0.60, -0.13, -0.73, -0.52, -0.62, +1.18, -0.71, +1.22, -2.62, +0.13, -2.13, +1.71, -1.58
+   2, 0.80, -0.25, -1.17, -0.57, -0.79, +0.55, -1.06, +1.25, -2.74, -0.17, -2.02, +1.45, -2.05
+   3, 0.45, -0.92, -0.32, +0.00, +1.52, -0.58, +1.09, +0.62, +0.64, +0.17, +2.06, -0.08, +0.58
+   3, 0.60, +0.54, +0.26, -0.52, -0.57, -0.72, -0.60, -0.21, -0.76, +1.46, +0.78, +1.81, -0.98
+   3, 0.80, +0.68, +0.57, -0.41, -0.46, -0.66, -0.33, -0.29, -0.82, +0.80, +0.61, +0.99, -0.84
+   4, 0.45, -0.84, -0.07, +0.28, +0.65, -0.41, +0.82, -0.10, -2.19, -0.57, +1.75, +0.35, -1.93
+   4, 0.60, +0.89, +0.85, +0.63, +0.55, -2.92, -1.05, -0.79, +0.51, -2.72, +1.93, +0.13, +0.11
+   4, 0.80, +0.94, +0.99, +0.45, +0.72, -1.85, -1.00, -0.59, -0.10, -1.78, +0.87, -0.15, -0.25
+   5, 0.45, +0.00, -0.15, -1.00, +0.59, +1.10, -0.75, -1.56, +0.52, +1.06, -1.03, -1.68, +1.74
+   5, 0.60, +0.86, +0.09, -1.36, -0.48, +1.13, -0.69, +1.76, -0.99, -0.14, -0.93, +0.31, -0.46
+   5, 0.80, +0.81, +0.07, -1.11, -0.28, +0.65, -0.92, +1.78, -0.29, -0.13, -1.15, +0.83, -0.11
+
+Over the samples and both aparts the offsets spread as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cm (V)
+     - stage edge, rms (mV)
+     - stage edge, largest (mV)
+     - interpolating, rms (mV)
+     - interpolating, largest (mV)
+   * - 0.45
+     - 13.9
+     - 36.2
+     - 31.2
+     - 68.8
+   * - 0.6
+     - 17.1
+     - 32.7
+     - 30.4
+     - 69.8
+   * - 0.8
+     - 18.4
+     - 33.1
+     - 26.3
+     - 65.5
+
+Every loop settled and every comparator decided at all six points of every
+sample. 62 of the 19,200 sampled clocks missed a decision by the clock's
+fall, each with its input within 0.39 mV of the offset, below the 1 mV that
+a comparator must decide in time.
+
+The largest offset is 69.8 mV (sample 4, comparator 4, 0.6 V, apart
++0.15 V), which moves its decisions by 2.92 degrees. The largest at a stage
+edge is 36.2 mV (sample 3, comparator 3, 0.45 V), or 1.52 degrees. Added to
+the input crossings' own deviation from the grid, 3.2 to 5.7 degrees at the
+six points of the same CI run, the decision phases stay within 8.6 degrees
+of the grid, inside the half state of 11.25 degrees. No sample breaks a row
+of the project's own. The worst sample keeps that margin while the slope
+stays above 69.8 / (11.25 - 5.7) = 12.6 mV per degree, so a resized ring
+with a slope below that needs larger interpolating pairs or less spread in
+its crossings.
+
+The earlier bound of 1.4 degrees came from tied pairs at tt, and it missed
+two things. Referred to the sum an interpolating comparator's offset is
+about twice its tied figure (sample 4's comparator 4 gives -65.0 and
+-69.8 mV at 0.6 V against -33.1 mV at tt). And the offset moves with the
+common mode. At 0.45 V, where the pMOS pairs decide, a stage-edge offset
+bears little relation to the one at 0.6 and 0.8 V (sample 1's comparator 0
+gives -18.7, +23.2 and +30.3 mV), so no single figure per comparator
+describes it. Which way an interpolating comparator's pairs sit apart
+changes its offset by up to 92 mV (sample 2's comparator 4 at 0.45 V gives
++67.6 mV at +0.15 V and -24.4 mV at -0.15 V), because each pair carries its
+own mismatch and the common modes set how much each counts. The ring's
+edges decide which case applies at a given decision, so the table keeps
+both.
+
+The bench gives each pair half of the summed difference. In the ring the
+two pairs carry large differences of opposite sign at an interpolated
+decision, and the pairs' unequal weights at different common modes shift
+that decision by more than the mismatch does (design notes, Comparator
+cases after large inputs). That shift is in the tune bench's decision
+phases, not here. Offsets at fast, at slow and 105 C, and at other
+distances between the pairs were not run.
+
 Crossings
 ---------
 

@@ -14,6 +14,8 @@ EDGE_COMPARATORS = range(4)
 INTERPOLATING = range(4, 8)
 # the latch is read this long (s) before the comparator clock falls
 STROBE_BEFORE = 20e-12
+# the deck's last and finest loop step, mV a clock
+FINEST_STEP = 0.125
 
 
 def fail(message):
@@ -41,12 +43,15 @@ def main():
         strobes = tuning.crossings(time, record["clk_sa"], 0.5 * vdd, rising=False) - STROBE_BEFORE
     except (waves.WaveError, tuning.TuningError, offset.OffsetError) as error:
         fail(str(error))
+    # loop_step is in mV a clock
+    last_step = float(record["loop_step"][-1])
+    if abs(last_step - FINEST_STEP) > 1e-6:
+        fail(f"the record ends at a step of {last_step:g} mV, before the finest step of {FINEST_STEP:g} mV")
     if edges.size < 8:
         fail(f"{edges.size} clock edges at the finest step, need 8")
     if strobes.size == 0 or strobes[0] < clocks[0]:
         fail("the comparator clock never falls, or falls before the first sampling edge")
-    # loop_step is in mV a clock
-    step = float(record["loop_step"][-1]) * 1e-3
+    step = last_step * 1e-3
 
     offsets = []
     missed_total = 0

@@ -35,12 +35,12 @@ set wr_vecnames
 * DC value and the ring held in reset, so no time is spent settling the
 * complement generator. vtp still moves while the ring starts, so 30 ns
 * pass before the periods are counted, and then there is time for four
-* periods at 90% of a line from 12 MHz at 0.5 V rising by 125 MHz/V. That
-* line lies below the drawn ring at every corner (its extracted wiring
-* slows slow at 0 C to 12.9 MHz at 0.5 V, and slow at 105 C rises by only
-* 124 MHz/V), so every input keeps at least three whole periods.
+* periods at 90% of a line from 20 MHz at 0.5 V rising by 180 MHz/V, which
+* lies below the extracted ring at every corner (the ring bench's slowest,
+* slow at 0 C, starts at 20.9 MHz, and slow at 105 C rises by 192 MHz/V),
+* so every input keeps at least three whole periods.
 let vins = vector(9) * 0.05 + 0.5
-let lowest = 0.9 * (12e6 + 125e6 * (vins - 0.5))
+let lowest = 0.9 * (20e6 + 180e6 * (vins - 0.5))
 let stops = 37n + 4 / lowest
 foreach point 0 1 2 3 4 5 6 7 8
   let vin_now = vins[$point]

@@ -3,8 +3,11 @@ Design notes
 
 These notes keep the design failures met while building ikaringmod, each
 with its cause and fix, the recorded attempts at limits still missed, and
-the runs made outside CI. Every figure is from the schematic with estimated
-wire loads, and names the run that made it. Runs named ``signoff sim``
+the runs made outside CI. Every figure names the run that made it. Runs
+made before the ring was redrawn at 1.6 times its first widths are of the
+schematic with estimated wire loads unless they say extracted; runs made
+since (section 'The extracted ring in the models configuration' and the
+ones that name it) simulate the extracted ring. Runs named ``signoff sim``
 used the project's configuration at the corner given.
 
 One-stage sweep
@@ -1941,24 +1944,99 @@ on vtn and 29.56 fF on vtp). With that lighter wiring the ring reached
 27.70 MHz at slow and 0 C, so the widths were brought down to 1.6 times.
 All three drawings are in the history of ``layout/ikaringmod_ring.py``.
 
-Drawn wiring in the schematic
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The extracted ring in the models configuration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-While the models configuration simulates the ring's schematic, the analog
-top carries the first drawing's extracted wiring as its estimates: 8.6 fF
-on each phase, 24.0 fF on phi3 and phi7, 89.7 fF on vtn and 64.9 fF on vtp,
-on top of the 6 fF routes from the ring to the comparators. These are
-higher than the present drawing's. The tune bench's window is sized from a
-line below the first drawing's extracted ring at every corner (12 MHz at
-0.5 V, rising by 125 MHz/V), so each input keeps three whole periods at
-slow.
+Before the ring was redrawn, the analog top carried the first drawing's
+extracted wiring as its estimates (8.6 fF on each phase, 24.0 fF on phi3
+and phi7, 89.7 fF on vtn and 64.9 fF on vtp), and the complement
+generator's loop with those tuning-line loads kept a phase margin of 65.2
+to 75.1 deg and a DC loop gain of 37.46 to 46.12 dB (``signoff sim
+signoff/ikaringmod.toml cg_loop --corner tt,slow,fast --at temp=0,105
+--at vin=0.5,0.9``, schematic with the drawn wiring, 12 points).
 
-The complement generator's loop with those tuning-line loads (``signoff
-sim signoff/ikaringmod.toml cg_loop --corner tt,slow,fast --at
-temp=0,105 --at vin=0.5,0.9``, schematic with the drawn wiring, 12
-points): phase margin 65.2 to 75.1 deg, DC loop gain 37.46 to 46.12 dB
-(lowest at slow, 105 C, vin = 0.9 V), vtp 0.156 V at slow, 0 C and
-vin = 0.9 V.
+The ring now has its layout key in ``signoff/ikaringmod.toml``, so every
+bench that includes it (tune, wakeup, sine_tt, powerdown, lock, map,
+cg_loop) simulates the extracted ring at 1.6 times. The analog top keeps
+estimates only for what lies outside the ring: 6 fF on each phase route to
+its comparators, 15 fF on each comparator clock, and 5 fF on each tuning
+line's route from the complement generator and the bypass to the ring.
+The tune window counts from a line 10% under 20 MHz at 0.5 V rising by
+180 MHz/V, below the ring bench's slowest corner.
+
+The tune bench at six points on the extracted ring (``signoff sim
+signoff/ikaringmod.toml tune --corner tt,slow,fast --at temp=0,105 -j 5``,
+commit 763a287, 33 CPU minutes for the six runs on a shared machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - fmin (MHz)
+     - fmax (MHz)
+     - span (MHz)
+     - linearity (% of span)
+     - input crossings off the grid (deg)
+     - decision errors, undecided
+   * - tt 0 C
+     - 28.15
+     - 151.67
+     - 123.52
+     - 0.29
+     - 5.67
+     - 0, 0
+   * - tt 105 C
+     - 34.89
+     - 137.93
+     - 103.05
+     - 0.89
+     - 3.61
+     - 0, 0
+   * - slow 0 C
+     - 22.25
+     - 115.85
+     - 93.60
+     - 0.88
+     - 5.29
+     - 0, 0
+   * - slow 105 C
+     - 27.81
+     - 108.66
+     - 80.85
+     - 0.48
+     - 3.64
+     - 0, 0
+   * - fast 0 C
+     - 35.62
+     - 183.64
+     - 148.01
+     - 1.00
+     - 6.36
+     - 0, 0
+   * - fast 105 C
+     - 43.10
+     - 164.23
+     - 121.13
+     - 1.11
+     - 3.50
+     - 0, 0
+
+The ring stays between 22.25 and 183.64 MHz, so ring_fmin is met and the
+highest frequency keeps its 200 MHz design aim. No input locked to the
+clock, and the gentlest crossing slope is 29.88 mV/deg at slow and 0 C and
+22.86 mV/deg at slow and 105 C. The span is under 100 MHz at both slow
+points and the linearity over 0.5% at four points, as on the schematic
+before; those rows stay listed with the curve's shape (design review, RD5).
+
+The complement generator's loop with the extracted ring as its load
+(``signoff sim signoff/ikaringmod.toml cg_loop --corner tt,slow,fast --at
+temp=0,105 --at vin=0.5,0.9``, 12 points): phase margin 66.07 to 75.6 deg,
+DC loop gain 37.46 to 46.12 dB (lowest at slow, 105 C and vin = 0.9 V).
+
+The wakeup bench at slow and vin = 0.5 V on the extracted ring (``signoff
+sim signoff/ikaringmod.toml wakeup --corner slow --at vin=0.5``, 5.7 CPU
+minutes): wake-up 277.1 ns, first word 0.008% of full scale, settled
+advance 1.425 states a clock (22.3 MHz), analog power 0.145 mW.
 
 Ring assembly with the changed comparators
 ------------------------------------------
@@ -2113,9 +2191,10 @@ input over the last twelve clocks is its offset. Offsets in mV, comparators
 Without mismatch the same bench gives 0.007 mV. The tune bench prints the
 gentlest slope of any comparator's input difference where it crosses zero
 (crossing_slope_mv_deg): 23.9 mV per degree of ring phase at slow and 0 C,
-the lowest of the six points. The largest offset, 34.5 mV, therefore moves
-a decision by 1.4 degrees, which leaves the decision phases within
-7 degrees of the grid at every point. Drawing the stage-edge comparators'
+the lowest of the six points. The largest offset, 34.5 mV, would then move
+a decision by 1.4 degrees. That bound holds only for tied pairs at tt; the
+offsets at slow, at the crossing common modes and referred to the summed
+difference, are in 'Offsets at the crossing common modes' below. Drawing the stage-edge comparators'
 doubled input devices as two fingers in place of m=2 gave the same offsets
 within 0.7 mV, so the kit's mismatch does not tell the two apart.
 
@@ -2326,6 +2405,14 @@ stays above 69.8 / (11.25 - 5.7) = 12.6 mV per degree, so a resized ring
 with a slope below that needs larger interpolating pairs or less spread in
 its crossings.
 
+On the extracted ring at 1.6 times the slope is steeper: the tune bench at
+slow gives 29.88 mV/deg at 0 C and 22.86 mV/deg at 105 C (commit 763a287,
+section 'The extracted ring in the models configuration'), both above the
+12.6 mV/deg that the margin needs. At 29.88 mV/deg every entry of the table
+above scales by 0.80, so the largest offset moves a decision by 2.34 degrees
+and the largest stage-edge offset by 1.21 degrees (3.05 and 1.58 degrees at
+the 105 C slope, although the offsets were taken at 0 C).
+
 The earlier bound of 1.4 degrees came from tied pairs at tt, and it missed
 two things. Referred to the sum an interpolating comparator's offset is
 about twice its tied figure (sample 4's comparator 4 gives -65.0 and
@@ -2435,3 +2522,44 @@ lock runs after it. The CI run of the two-finger circuit gives 25.10 MHz at
 the same point, so the device form alone moves the ring by 2%, and the
 two-finger device evidently loads the phases less than the m=2 one with
 the same junction areas. The CI run's tune figures are therefore the ones that hold.
+
+On the extracted ring at 1.6 times, the lock bench ran round 41.7 MHz
+(250/6) and 83.3 MHz (250/3), where a ring whose phases are unequal can
+lock (``signoff sim signoff/ikaringmod.toml lock --corner tt --at temp=0
+--at vin=0.5425,0.5445,0.5465,0.5485,0.6768,0.6788,0.6808,0.6828``, commit
+763a287, 37.5 CPU minutes for the eight runs), and the fit took the
+crossings at multiples of the clock over 24 (``python -m ikaringmod.lock
+FOLDER --divisor 24``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - vin (V)
+     - 0.5425
+     - 0.5445
+     - 0.5465
+     - 0.5485
+     - 0.6768
+     - 0.6788
+     - 0.6808
+     - 0.6828
+   * - f (MHz)
+     - 40.747
+     - 41.373
+     - 41.971
+     - 42.599
+     - 82.392
+     - 83.012
+     - 83.622
+     - 84.247
+
+No input locked. The two inputs either side of each crossing lie about
+10 kHz nearer the crossing than the line through the outer two, and the
+Adler fit turns that into a zone of 0.530 mV (0.133% of full scale) at
+41.7 MHz and 0.329 mV (0.082%) at 83.3 MHz, with residuals of 0.6 and
+1.2 kHz. Four points 2 mV apart do not bracket a zone that small, and
+part of the pull may be the curve's bend, so the 41.7 MHz figure is an
+estimate over the 0.1% aim that fine steps must confirm. Even with equal
+phases such a zone can exist, because the comparators' kick repeats every
+45 degrees of ring phase, so eight times 41.7 MHz is 4/3 of the clock, a
+third-order lock of that force.

@@ -161,3 +161,28 @@ def test_report_names_a_crossing_with_too_few_points():
     assert "tt: 62.500 MHz, 3 points, too few to fit" in printed
     with pytest.raises(lock.LockError, match="no crossing has four points"):
         lock.report(found[-3:], out=io.StringIO())
+
+
+def test_crossing_with_another_divisor():
+    assert lock.crossing(41.37e6, divisor=24) == pytest.approx(250e6 / 6)
+    assert lock.crossing(83.0e6, divisor=24) == pytest.approx(250e6 / 3)
+    assert lock.crossing(83.0e6) == 93.75e6
+
+
+def test_report_at_a_third_of_the_clock():
+    third = 250e6 / 3
+    vin = CENTRE + np.array([-8, -5, -3, 3, 5, 8]) * 1e-3
+    frequency = lock.adler(vin, third, CENTRE, SLOPE, HALF)
+    found = [("tt", value, freq) for value, freq in zip(vin, frequency)]
+    out = io.StringIO()
+    zones = lock.report(found, out=out, divisor=24)
+    assert zones[0][1].lock_hz == pytest.approx(third)
+    assert zones[0][1].width_v == pytest.approx(5e-3, rel=1e-3)
+    # at p/8 the same points straddle no crossing
+    with pytest.raises(lock.LockError):
+        lock.report(found, out=io.StringIO())
+
+
+def test_main_refuses_a_divisor_below_one(tmp_path):
+    with pytest.raises(SystemExit, match="divisor"):
+        lock.main([str(tmp_path), "--divisor", "0"])

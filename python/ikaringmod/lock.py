@@ -48,7 +48,7 @@ class Zone:
 
 
 def crossing(frequency, clock=CLOCK, divisor=DIVISOR):
-    """The p/8 multiple of the clock nearest to frequency."""
+    """The multiple of clock / divisor nearest to frequency (p/8 of the clock by default)."""
     step = clock / divisor
     return step * max(1, round(frequency / step))
 
@@ -121,10 +121,10 @@ def read_runs(folder):
     return found
 
 
-def report(found, out=sys.stdout):
+def report(found, out=sys.stdout, divisor=DIVISOR):
     groups = {}
     for group, vin, frequency in found:
-        key = (group, crossing(frequency))
+        key = (group, crossing(frequency, divisor=divisor))
         groups.setdefault(key, []).append((vin, frequency))
     # a locked point belongs to its crossing; unlocked ones go to the nearest
     zones = []
@@ -147,9 +147,13 @@ def report(found, out=sys.stdout):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("folder", help="a signoff sim output folder of the lock bench")
+    parser.add_argument("--divisor", type=int, default=DIVISOR,
+                        help="crossings at multiples of the clock over this (24 takes 41.7 and 83.3 MHz too)")
     args = parser.parse_args(argv)
+    if args.divisor < 1:
+        sys.exit("lock: the divisor must be a positive whole number")
     try:
-        report(read_runs(args.folder))
+        report(read_runs(args.folder), divisor=args.divisor)
     except (LockError, OSError) as error:
         sys.exit(f"lock: {error}")
     return 0

@@ -2435,6 +2435,93 @@ cases after large inputs). That shift is in the tune bench's decision
 phases, not here. Offsets at fast, at slow and 105 C, and at other
 distances between the pairs were not run.
 
+Tune samples at slow on the extracted ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Five seeded samples of the tune bench at slow (``signoff sim
+signoff/ikaringmod.toml tune --corner slow --samples 5``, extracted ring at
+1.6 times, commit 6bb368b, 37.5 CPU minutes with the two nominal runs),
+with the decision row on the sampled decisions:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - fmin (MHz)
+     - fmax (MHz)
+     - span (MHz)
+     - linearity (% of span)
+     - input crossings off the grid (deg)
+     - decision errors
+     - slope (mV/deg)
+   * - nominal, 0 C
+     - 22.25
+     - 115.85
+     - 93.60
+     - 0.88
+     - 5.29
+     - 0
+     - 29.88
+   * - sample 1
+     - 22.38
+     - 116.28
+     - 93.89
+     - 0.91
+     - 8.21
+     - 2
+     - 28.15
+   * - sample 2
+     - 22.42
+     - 115.90
+     - 93.48
+     - 0.95
+     - 7.80
+     - 1
+     - 28.72
+   * - sample 3
+     - 21.96
+     - 115.16
+     - 93.21
+     - 0.87
+     - 8.32
+     - 1
+     - 29.28
+   * - sample 4
+     - 22.07
+     - 115.48
+     - 93.41
+     - 0.83
+     - 8.35
+     - 2
+     - 28.32
+   * - sample 5
+     - 23.05
+     - 116.14
+     - 93.09
+     - 0.83
+     - 6.96
+     - 0
+     - 27.92
+
+No sample has an undecided decision, and the frequencies, span and
+linearity move by at most 0.8 MHz and 0.12% of span. Four samples break
+the decision row. Every error is an interpolating comparator (4 to 7)
+deciding 12 to 14 degrees early, at either edge (sample 1: comparator 7 at
+145.8 deg against its 157.5 deg transition at vin = 0.65 V, and comparator 6
+at 280.7 deg against 292.5 deg at 0.75 V), while its inputs cross within
+1 deg of the grid at the same input. Offsets do not explain it: at the
+slope there, 12 degrees is several hundred millivolts. The likely cause,
+not yet checked by a run of its own, is the summing: the two pairs of an
+interpolating comparator share one tail, so with both pairs far from
+balance the device with the highest gate takes most of the nMOS pair's
+current and the one with the lowest most of the pMOS pair's, and the
+decision falls nearer where the two highest (or two lowest) inputs meet
+than where the summed difference is zero. On the nominal ring that already puts the sampled decisions up to
+7.6 degrees from the grid at slow (decision_dev_sampled_deg), and the
+ring's own mismatch, which moves the input crossings by 2 to 3 degrees,
+takes some of them past half a state. No attempt at a mend has been made
+yet; it is listed in signoff/pending (decision_phases_mismatch).
+
 Crossings
 ---------
 

@@ -2553,8 +2553,40 @@ configuration that adds those two corners), schematic, seconds each:
 
 Every figure holds, but the loop gain comes within 0.5 dB of its 36 dB row
 at fast 105 C and 1.08 V and at ss 105 C with bcs passives, both at
-vin = 0.9 V. The comparator, tune and wakeup benches have not been run at
-the crossings since the first cut.
+vin = 0.9 V.
+
+The comparator, tune and wakeup benches at the two supply crossings, on
+the extracted ring at 1.6 times (commit 6bb368b; ``signoff sim
+signoff/ikaringmod.toml BENCH --corner slow --at vdd=1.32`` and ``--corner
+fast --at vdd=1.08``, the tune bench at 0 and 105 C, wakeup at vin = 0.5
+and 0.9 V; 62 CPU minutes for the ten runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss, 1.32 V
+     - ff, 1.08 V
+   * - tune, 0 C
+     - 17.31 to 127.95 MHz, 0.17%, 2 decision errors
+     - 41.73 to 179.24 MHz, 0.59%, no decision error
+   * - tune, 105 C
+     - 25.38 to 115.69 MHz, 0.98%, no decision error
+     - 45.24 to 163.00 MHz, 0.48%, no decision error
+   * - comparator
+     - 376 cases, none wrong, latest 0.685 ns, 152.4 uW
+     - 376 cases, none wrong, latest 0.572 ns
+   * - wakeup, vin = 0.5 and 0.9 V
+     - 269.1 and 285.1 ns, first word 0 and 0.019%
+     - 281.1 and 285.1 ns, first word 0.011 and 0.004%
+
+The ring stays inside the 15.6 to 218.75 MHz that reads without a wrap,
+but at ss and 1.32 V it starts at 17.31 MHz, under the 20 MHz design floor.
+There, at vin = 0.5 V, comparators 4 and 7 decide 12.1 and 11.3 degrees
+early, the same early interpolated decisions as the mismatch samples at
+slow (section 'Tune samples at slow on the extracted ring'). No input
+locked, no sample was undecided, and the comparators' power at ss and
+1.32 V is over the 150 uW that the plan budgets at tt.
 
 Lock zones
 ----------

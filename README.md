@@ -20,25 +20,25 @@ The analog part is hand-written SPICE on sg13_lv devices in `ip/`, the logic is 
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, and the model is not built. The ring is drawn and signed off alone (`signoff/ikaringmod_ring.toml`: DRC and LVS clean, ring_fmax_block 66.0 to 117.2 MHz on the extracted ring, SIGNOFF PASS), but its drawn wiring slows it by about a quarter, so the models configuration still simulates its schematic (design notes, section 'Drawn ring'). Each figure comes from `.ci/run` on a clean clone of commit 17b870d on 2026-12-23 (verdict SIGNOFF OPEN), whose circuit and benches are this commit's. Rows marked open are listed with their reasons in `signoff/pending`.
+The ring is drawn (`layout/ikaringmod_ring.py`) and every figure of a bench that contains it is of the extracted ring, driven by the schematic complement generator and bias and loaded by the schematic comparators and clock buffer, with estimated wire loads only on the routes outside the ring. The other blocks are schematics with estimated wire loads, and the model is not built. Each figure comes from `.ci/run` on a clean clone of commit 6bb368b on 2026-12-24 (ring configuration SIGNOFF PASS, models configuration SIGNOFF OPEN), whose circuit and benches are this commit's. signoff's own table labels every row of the models configuration "on the schematic"; the netlist of each of those runs holds the extracted ring. Rows marked open are listed with their reasons in `signoff/pending`.
 
-| Row | Limit | Figure | Where | State |
-|---|---|---|---|---|
-| conversion_tt | at least 44 dB | 52.33 dB, 32 words | tt (whole circuit, logic in d_cosim) | met |
-| wake_up | at most 400 ns | 273.1 to 285.1 ns | every corner, vin = 0.5 and 0.9 V | met |
-| first_word | at most 1% of full scale | 0 to 0.019% | every corner, vin = 0.5 and 0.9 V | met |
-| analog_power | at most 0.8 mW | 0.240 mW | tt, vin = 0.9 V | met |
-| powerdown_current | at most 2 uA | 0.598 uA | fast, 105 C | met |
-| tuning_linearity | at most 0.5% of span | 0.42 to 1.23% | every corner, 0 and 105 C (ring assembly) | open |
-| ring_fmax | at most 225 MHz | 93.8 to 160.5 MHz | every corner, 0 and 105 C | met on the schematic |
-| ring_span | at least 100 MHz | 69.7 to 128.9 MHz | every corner, 0 and 105 C | open |
-| cg_phase_margin | at least 55 deg | 66.5 to 75.9 deg | every corner, vin = 0.5 and 0.9 V, 0 and 105 C | met |
-| reference_startup | at most 5% | at most 4.3e-7% | every corner | met |
-| ring_fmax_block | at most 225 MHz | 66.0 to 117.2 MHz | every corner, 0 and 105 C (extracted ring, comparator inputs as capacitors) | met |
-| sndr, sndr_mismatch, model_agreement | | | model | not built, open |
-| logic_bench, logic_reset, flow rows | | | logic bench and flow | not built, open |
+| Row | Limit | Figure | Where | Netlist | State |
+|---|---|---|---|---|---|
+| conversion_tt | at least 44 dB | 51.91 dB, 32 words | tt | whole circuit, extracted ring, logic in d_cosim | met |
+| wake_up | at most 400 ns | 277.1 to 285.1 ns | every corner, vin = 0.5 and 0.9 V | whole circuit, extracted ring | met |
+| first_word | at most 1% of full scale | 0 to 0.015% | every corner, vin = 0.5 and 0.9 V | whole circuit, extracted ring | met |
+| analog_power | at most 0.8 mW | 0.272 mW | tt, vin = 0.9 V | whole circuit, extracted ring | met |
+| powerdown_current | at most 2 uA | 0.608 uA | fast, 105 C | whole circuit, extracted ring | met |
+| tuning_linearity | at most 0.5% of span | 0.29 to 1.11% | every corner, 0 and 105 C | ring assembly, extracted ring | open |
+| ring_fmax | at most 225 MHz | 108.66 to 183.64 MHz | every corner, 0 and 105 C | ring assembly, extracted ring | met |
+| ring_span | at least 100 MHz | 80.85 to 148.01 MHz | every corner, 0 and 105 C | ring assembly, extracted ring | open |
+| cg_phase_margin | at least 55 deg | 66.07 to 75.6 deg | every corner, vin = 0.5 and 0.9 V, 0 and 105 C | schematic, extracted ring as its load | met |
+| reference_startup | at most 5% | at most 4.3e-7% | every corner | schematic | met |
+| ring_fmax_block | at most 225 MHz | 103.08 to 179.02 MHz | every corner, 0 and 105 C | extracted ring, comparator inputs as capacitors | met |
+| sndr, sndr_mismatch, model_agreement | | | | model | not built, open |
+| logic_bench, logic_reset, flow rows | | | | logic bench and flow | not built, open |
 
-The project's own rows: complement-generator DC loop gain 37.5 to 46.1 dB (at least 36 dB); lowest ring frequency 19.44 MHz at slow and 0 C (at least 20 MHz, open); decision phases at each input within 3.2 to 5.7 degrees of the 22.5 degree grid (at most 11.25) with no undecided sample; comparator decision 0.405 to 1.661 ns after the clock edge (at most 1.8 ns) over 376 cases a corner, among them 1 mV after plus and minus 0.3 V and after rail inputs and the summed pairs 0.1 to 0.2 V apart, no wrong decision and no output left high while cleared at any corner, and 133.5 uW for eight comparators and the clock buffer at tt (at most 150 uW). Five seeded mismatch samples at tt, the tuning map of three ring candidates, the lock runs and the block crossings are in the design notes.
+The project's own rows, from the same run: complement-generator DC loop gain 37.46 to 46.12 dB (at least 36 dB); lowest ring frequency 22.25 MHz at slow and 0 C (at least 20 MHz); no sampled comparator decision more than half a state (11.25 degrees) from its ideal transition and no undecided sample at the six tuning points, on the extracted ring; the extracted ring's comparator input crossings within 3.36 to 5.46 degrees of the 22.5 degree grid (at most 11.25, ring configuration); comparator decision 0.405 to 1.661 ns after the clock edge (at most 1.8 ns) over 376 cases a corner with no wrong decision and no output left high while cleared, and 133.5 uW for eight comparators and the clock buffer at tt (at most 150 uW), both on the comparators' schematic. The supply crossings, five seeded mismatch samples at slow (four of which have an interpolating comparator deciding 12 to 14 degrees early, listed), the comparator offsets at slow and the lock runs are in the design notes.
 
 ## Use
 
@@ -48,7 +48,7 @@ Convert a -3 dBFS 500 kHz sine with the whole circuit on transistors at the typi
 make convert
 ```
 
-Draw the ring from the kit's PCells and sign it off alone (DRC, LVS, extraction and the ring_fmax_block row, about 3 minutes on 2 cores):
+Draw the ring from the kit's PCells and sign it off alone (DRC, LVS, extraction, the crossover fault and the rows ring_fmax_block and decision_phases, about 2 minutes on 2 cores):
 
 ```
 make layout
@@ -65,17 +65,17 @@ The project needs `signoff`, the project's sign-off command, on the PATH, with n
 
 ## CPU time
 
-CPU time of one run of each bench in `.ci/run` on a clean clone of commit 17b870d on 2026-12-23 (schematic, the ring configuration extracted), one thread each, up to eight runs sharing eight cores. During sine_tt, other runs outside CI shared the machine, so its time reads high:
+CPU time of `.ci/run` on a clean clone of commit 6bb368b on 2026-12-24, one thread a simulation. Each run's figure is its wall time from deck to post script. During the first 20 minutes other runs outside CI shared the eight cores (up to fourteen simulations at once), so the wakeup, tune and comparator figures read high; the total is the CPU time that `time` gave for the whole of `.ci/run`.
 
 | Bench | Runs in `signoff run` | CPU per run | Simulated |
 |---|---|---|---|
-| wakeup | 6 (three corners, vin = 0.5 and 0.9 V) | 4.7 to 5.5 min | 1.1 us, whole circuit, reltol 1e-3, trapezoidal, 100 ps steps |
-| sine_tt | 1 (tt) | 59.5 min | 9 us, whole circuit, same settings |
-| powerdown | 1 (fast) | 1.7 min | 0.3 us, whole circuit, enable low |
-| tune | 6 (three corners, 0 and 105 C) | 4.7 to 5.5 min | nine inputs, 30 ns and four periods of the floor line each, ring assembly, reltol 1e-3, trapezoidal |
-| comparator | 3 | 2.6 to 3.1 min | 376 decisions, eight comparators and the clock buffer |
-| cg_loop | 12 (three corners, vin = 0.5 and 0.9 V, 0 and 105 C) | about 2 s | operating point and ac |
-| bias_startup | 3, and 3 more for its fault | about 7 s | two supply ramps and a pwr_en step |
-| ring (ring configuration) | 6 (three corners, 0 and 105 C) | about 35 s | extracted ring, nine inputs |
+| wakeup | 6 (three corners, vin = 0.5 and 0.9 V) | 7.5 to 8.5 min (5.7 min for slow, vin = 0.5 V, run with fewer runs beside it) | 1.1 us, whole circuit, reltol 1e-3, trapezoidal, 100 ps steps |
+| sine_tt | 1 (tt) | 59.7 min | 9 us, whole circuit, same settings |
+| powerdown | 1 (fast) | 2.0 min | 0.3 us, whole circuit, enable low |
+| tune | 6 (three corners, 0 and 105 C) | 5.8 to 7.5 min | nine inputs, 30 ns and four periods of the floor line each, ring assembly, reltol 1e-3, trapezoidal |
+| comparator | 3 | 2.8 to 3.6 min | 376 decisions, eight comparators and the clock buffer |
+| cg_loop | 12 (three corners, vin = 0.5 and 0.9 V, 0 and 105 C) | about 3 s | operating point and ac |
+| bias_startup | 3, and 3 more for its fault | about 10 s | two supply ramps and a pwr_en step |
+| ring (ring configuration) | 6 (three corners, 0 and 105 C) | 30 to 35 s | extracted ring, nine inputs |
 
-The whole of `.ci/run` took 61 minutes of wall time and 135 CPU minutes on eight cores, with an empty HOME, against 51 minutes and 155 CPU minutes for the run of 1a4df79 and 72 and 222 for the first cut. The budget at this stage is 90 CPU minutes and 40 minutes of wall time, so the CPU budget is still open (design notes, section 'Bench CPU time'); sine_tt alone sets the wall time.
+The whole of `.ci/run` took 61.6 minutes of wall time and 151.9 CPU minutes on eight cores, with an empty HOME, against 61 minutes and 135 CPU minutes for the run of 17b870d (the ring's schematic) and 72 and 222 for the first cut. The budget at this stage is 90 CPU minutes and 40 minutes of wall time, so the CPU budget is still open (design notes, section 'Bench CPU time'); sine_tt alone sets the wall time.

@@ -1134,7 +1134,8 @@ decisions at one input are too few (9 to 72) to place 16 transitions, so
 the bench takes, at each input, the ring phase at which each comparator's
 input difference crosses zero, which is where a comparator without offset
 decides, and holds the worst input's distance from the 22.5 degree grid as
-a row (decision_phases, at most 11.25 degrees). At tt and 0 C the interpolated
+a row (decision_phases, at most 11.25 degrees; the row now counts the sampled
+decisions instead, section 'Decision rows'). At tt and 0 C the interpolated
 crossings lie 10 degrees early at 24.2 MHz and move onto the grid as the
 frequency rises (5.26 degrees off at vin = 0.5 V, 0.89 at 0.9 V), which is the
 edge overlap that FC3 found. The pooled fit to the sampled decisions, with the

@@ -86,11 +86,7 @@ def read_point(folder, index, vdd):
 
     # phases at which each comparator's inputs cross, its ideal decision phases
     crossing_phases, slopes = [], []
-    for comparator in range(len(OUTPUTS)):
-        stage = comparator % 4
-        difference = phases[stage] - phases[stage + 4]
-        if comparator >= 4:
-            difference = difference + phases[stage + 1] - phases[(stage + 5) % 8]
+    for difference in tuning.comparator_inputs(phases):
         found = tuning.input_crossings(time, difference, periods.edges)
         crossing_phases += [found.rising_deg, found.falling_deg]
         slopes.append(tuning.crossing_slope(time, difference, periods.edges))

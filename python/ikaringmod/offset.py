@@ -5,6 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import tuning
+
 # a latch output counts as decided beyond these shares of the supply
 HIGH = 0.9
 LOW = 0.1
@@ -61,14 +63,6 @@ def _positive(name, value):
     return value
 
 
-def _crossings(time, wave, level, rising):
-    above = wave >= level
-    index = np.nonzero(above[:-1] != above[1:])[0]
-    index = index[above[index + 1] == rising]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def decision_variable(pairs):
     """Summed difference (V) of a comparator's input pairs, each given as (positive pin, negative pin)."""
     pairs = list(pairs)
@@ -107,7 +101,7 @@ def fine_edges(time, clock, step, vdd):
     final = step[-1]
     if not final > 0:
         raise OffsetError(f"the loop's last step is {final:g}, not positive")
-    edges = _crossings(time, clock, 0.5 * vdd, rising=True)
+    edges = tuning.crossings(time, clock, 0.5 * vdd, rising=True)
     fine = np.abs(np.interp(edges, time, step) - final) <= 1e-6 * final
     if fine.any() and not fine[np.argmax(fine):].all():
         raise OffsetError("the loop's step leaves its last value after reaching it")

@@ -1416,6 +1416,15 @@ vtp = s (vdd - Vrep) - delta - k (vin - 0.5 V), which is what the complement gen
 weights the replica's gate by s, so a law found this way can be built
 without a separate supply term.
 
+The map table gave a law between grid points the figures of its nearest
+grid law, so the common-law search could not tell the two apart: with the
+search order reversed it returned a law with 106 MHz of span where
+108 MHz was reachable (a test on a narrow synthetic band whose best law
+lies at k = 0.815). The lookup now interpolates between the grid laws
+round a law, and gives nan off the grid or next to a nan. The common laws
+recorded above were found with the nearest-law lookup, and the maps were
+not run again after the change.
+
 Map cost
 ~~~~~~~~
 

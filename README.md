@@ -35,7 +35,8 @@ The ring is drawn (`layout/ikaringmod_ring.py`) and every figure of a bench that
 | cg_phase_margin | at least 55 deg | 66.07 to 75.6 deg | every corner, vin = 0.5 and 0.9 V, 0 and 105 C | schematic, extracted ring as its load | met |
 | reference_startup | at most 5% | at most 4.3e-7% | every corner | schematic | met |
 | ring_fmax_block | at most 225 MHz | 103.08 to 179.02 MHz | every corner, 0 and 105 C | extracted ring, comparator inputs as capacitors | met |
-| sndr, sndr_mismatch, model_agreement | | | | model | not built, open |
+| sndr, sndr_mismatch | | | | model | not built; already fails at fast, slow and tt at 105 C on the present ring's curves (signoff/pending), open |
+| model_agreement | | | | model | not built, open |
 | logic_bench, logic_reset, flow rows | | | | logic bench and flow | not built, open |
 
 The project's own rows, from the same run: complement-generator DC loop gain 37.46 to 46.12 dB (at least 36 dB); lowest ring frequency 22.25 MHz at slow and 0 C (at least 20 MHz); no sampled comparator decision more than half a state (11.25 degrees) from its ideal transition and no undecided sample at the six tuning points, on the extracted ring; the extracted ring's comparator input crossings within 3.36 to 5.46 degrees of the 22.5 degree grid (at most 11.25, ring configuration); comparator decision 0.405 to 1.661 ns after the clock edge (at most 1.8 ns) over 376 cases a corner with no wrong decision and no output left high while cleared, and 133.5 uW for eight comparators and the clock buffer at tt (at most 150 uW), both on the comparators' schematic. The supply crossings, five seeded mismatch samples at slow (four of which have an interpolating comparator deciding 12 to 14 degrees early, listed), the comparator offsets at slow and the lock runs are in the design notes.

@@ -66,7 +66,7 @@ The project needs `signoff`, the project's sign-off command, on the PATH, with n
 
 ## CPU time
 
-CPU time of `.ci/run` on a clean clone of commit 6bb368b on 2026-12-24, one thread a simulation. Each run's figure is its wall time from deck to post script. During the first 20 minutes other runs outside CI shared the eight cores (up to fourteen simulations at once), so the wakeup, tune and comparator figures read high; the total is the CPU time that `time` gave for the whole of `.ci/run`.
+The table gives each bench's CPU time from `.ci/run` on a clean clone of commit 6bb368b on 2026-12-24, one thread a simulation; the next run's per-bench times were not kept. Each run's figure is its wall time from deck to post script. During the first 20 minutes other runs outside CI shared the eight cores (up to fourteen simulations at once), so the wakeup, tune and comparator figures read high; the total is the CPU time that `time` gave for the whole of `.ci/run`.
 
 | Bench | Runs in `signoff run` | CPU per run | Simulated |
 |---|---|---|---|
@@ -79,4 +79,4 @@ CPU time of `.ci/run` on a clean clone of commit 6bb368b on 2026-12-24, one thre
 | bias_startup | 3, and 3 more for its fault | about 10 s | two supply ramps and a pwr_en step |
 | ring (ring configuration) | 6 (three corners, 0 and 105 C) | 30 to 35 s | extracted ring, nine inputs |
 
-The whole of `.ci/run` took 61.6 minutes of wall time and 151.9 CPU minutes on eight cores, with an empty HOME, against 61 minutes and 135 CPU minutes for the run of 17b870d (the ring's schematic) and 72 and 222 for the first cut. The budget at this stage is 90 CPU minutes and 40 minutes of wall time, so the CPU budget is still open (design notes, section 'Bench CPU time'); sine_tt alone sets the wall time.
+The whole of `.ci/run` on a clean clone of commit 7139658 (the circuit and decks of 6bb368b, with the tune post script taking its helpers from the tuning module since, and nothing else running on the machine) took 46.1 minutes of wall time and 118.4 CPU minutes on eight cores, with an empty HOME, against 61.6 minutes and 151.9 CPU minutes for the run of 6bb368b, 61 and 135 for the run of 17b870d (the ring's schematic) and 72 and 222 for the first cut. The budget at this stage is 90 CPU minutes and 40 minutes of wall time, so the CPU budget is still open (design notes, section 'Bench CPU time'); sine_tt alone sets the wall time.

@@ -66,17 +66,17 @@ The project needs `signoff`, the project's sign-off command, on the PATH, with n
 
 ## CPU time
 
-The table gives each bench's CPU time from `.ci/run` on a clean clone of commit 6bb368b on 2026-12-24, one thread a simulation; the next run's per-bench times were not kept. Each run's figure is its wall time from deck to post script. During the first 20 minutes other runs outside CI shared the eight cores (up to fourteen simulations at once), so the wakeup, tune and comparator figures read high; the total is the CPU time that `time` gave for the whole of `.ci/run`.
+CPU time of `.ci/run` on a clean clone of commit ec08d9f on 2026-12-24, one thread a simulation, with nothing else running on the machine. Each run's figure is its wall time from deck to its last log, read from the run folders' file times; the total is the CPU time that `time` gave for the whole of `.ci/run`.
 
 | Bench | Runs in `signoff run` | CPU per run | Simulated |
 |---|---|---|---|
-| wakeup | 6 (three corners, vin = 0.5 and 0.9 V) | 7.5 to 8.5 min (5.7 min for slow, vin = 0.5 V, run with fewer runs beside it) | 1.1 us, whole circuit, reltol 1e-3, trapezoidal, 100 ps steps |
-| sine_tt | 1 (tt) | 59.7 min | 9 us, whole circuit, same settings |
-| powerdown | 1 (fast) | 2.0 min | 0.3 us, whole circuit, enable low |
-| tune | 6 (three corners, 0 and 105 C) | 5.8 to 7.5 min | nine inputs, 30 ns and four periods of the floor line each, ring assembly, reltol 1e-3, trapezoidal |
-| comparator | 3 | 2.8 to 3.6 min | 376 decisions, eight comparators and the clock buffer |
-| cg_loop | 12 (three corners, vin = 0.5 and 0.9 V, 0 and 105 C) | about 3 s | operating point and ac |
-| bias_startup | 3, and 3 more for its fault | about 10 s | two supply ramps and a pwr_en step |
-| ring (ring configuration) | 6 (three corners, 0 and 105 C) | 30 to 35 s | extracted ring, nine inputs |
+| wakeup | 6 (three corners, vin = 0.5 and 0.9 V) | 6.9 to 8.8 min | 1.1 us, whole circuit, reltol 1e-3, trapezoidal, 100 ps steps |
+| sine_tt | 1 (tt) | 71.5 min | 9 us, whole circuit, same settings |
+| powerdown | 1 (fast) | 1.9 min | 0.3 us, whole circuit, enable low |
+| tune | 6 (three corners, 0 and 105 C) | 7.9 to 9.4 min | nine inputs, 30 ns and four periods of the floor line each, ring assembly, reltol 1e-3, trapezoidal |
+| comparator | 3 | 4.6 to 4.9 min | 376 decisions, eight comparators and the clock buffer |
+| cg_loop | 12 (three corners, vin = 0.5 and 0.9 V, 0 and 105 C) | 2 to 3 s | operating point and ac |
+| bias_startup | 3, and 3 more for its fault | 7 to 11 s | two supply ramps and a pwr_en step |
+| ring (ring configuration) | 6 (three corners, 0 and 105 C) | 26 to 30 s | extracted ring, nine inputs |
 
-The whole of `.ci/run` on a clean clone of commit 7139658 (the circuit and decks of 6bb368b, with the tune post script taking its helpers from the tuning module since, and nothing else running on the machine) took 46.1 minutes of wall time and 118.4 CPU minutes on eight cores, with an empty HOME, against 61.6 minutes and 151.9 CPU minutes for the run of 6bb368b, 61 and 135 for the run of 17b870d (the ring's schematic) and 72 and 222 for the first cut. The budget at this stage is 90 CPU minutes and 40 minutes of wall time, so the CPU budget is still open (design notes, section 'Bench CPU time'); sine_tt alone sets the wall time.
+The whole of `.ci/run` took 73.3 minutes of wall time and 191.2 CPU minutes on eight cores, with an empty HOME. The run just before it, of commit 7139658 with the same circuit, decks and pending list but for the cpu_budget row's text, also with nothing else running, took 46.1 minutes and 118.4 CPU minutes (its per-bench times were not kept), so the same work took 1.6 times as long in one run as in the other; sine_tt took at most 44.7 minutes in the faster run, against 71.5 here. Earlier runs: 61.6 minutes and 151.9 CPU minutes for 6bb368b (other runs sharing the machine), 61 and 135 for 17b870d (the ring's schematic) and 72 and 222 for the first cut. The budget at this stage is 90 CPU minutes and 40 minutes of wall time, so the CPU budget is still open (design notes, section 'Bench CPU time'); sine_tt alone sets the wall time.
